@@ -3,7 +3,9 @@
     python3 -m sizing.deck benches/osc.sp --corner tt [--temp T] [--vdd V] [--seed N]
 """
 import argparse
+import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -42,6 +44,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--seed", type=int)
     parser.add_argument("--folder")
+    parser.add_argument("--post", help="a bench's post command, run in the project's root with SIGNOFF_DIR set")
     args = parser.parse_args(argv)
     name = Path(args.deck).stem
     folder = args.folder or spice.BUILD / "hand" / name / args.corner
@@ -53,6 +56,10 @@ def main(argv=None):
         return 1
     for key, value in spice.measures(log).items():
         print(f"{key} = {value:.6g}")
+    if args.post:
+        vdd = args.vdd if args.vdd is not None else spice.CORNERS[args.corner][2]
+        environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd))
+        return subprocess.run(args.post, shell=True, cwd=spice.ROOT, env=environment).returncode
     return 0
 
 

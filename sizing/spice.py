@@ -4,6 +4,8 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import re
+
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -11,6 +13,7 @@ BUILD = ROOT / "build"
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
 
 RESCAP = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}
+NAMED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 PARAM = {"nom": "nom", "high": "high", "low": "low"}
 
 # process corner and passives of each named corner, as in signoff/rcosc.limits.toml
@@ -88,16 +91,10 @@ def read_columns(path, names):
 
 
 def measures(log):
-    """Values printed as 'name = number' in a log."""
+    """Values printed as 'name = number' at the start of a log line (ngspice meas lines too)."""
     found = {}
     for line in log.splitlines():
-        parts = line.split("=")
-        if len(parts) != 2:
-            continue
-        key, value = parts[0].strip(), parts[1].split()[0] if parts[1].split() else ""
-        if key.replace("_", "").isalnum():
-            try:
-                found[key] = float(value)
-            except ValueError:
-                pass
+        match = NAMED.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
     return found

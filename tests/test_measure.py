@@ -82,9 +82,14 @@ def test_choose_code_on_a_falling_table_and_uneven_steps():
     assert measure.choose_code(reverse, 8.0) == (1, error, step)
 
 
+def test_choose_code_out_of_range_takes_the_nearest_end():
+    code, error, step = measure.choose_code({0: 7.0, 1: 7.5}, 8.0)
+    assert (code, error) == (1, pytest.approx(-6.25))
+    code, error, step = measure.choose_code({0: 8.5, 1: 9.0}, 8.0)
+    assert (code, error) == (0, pytest.approx(6.25))
+
+
 def test_choose_code_refuses_bad_tables():
-    with pytest.raises(measure.MeasureError):
-        measure.choose_code({0: 7.0, 1: 7.5}, 8.0)
     with pytest.raises(measure.MeasureError):
         measure.choose_code({0: 7.0, 1: 8.5, 2: 8.2, 3: 9.0}, 8.0)
     with pytest.raises(measure.MeasureError):

@@ -108,7 +108,8 @@ def choose_code(frequency_by_code, target):
     """Nearer of the two codes whose frequencies bracket target; needs a frequency monotonic in the code.
 
     Returns (code, error in percent of target, step in percent at that code), the step being the
-    larger relative change to a neighbouring code."""
+    larger relative change to a neighbouring code. Where no pair brackets target, the end code
+    nearest to it is returned with its error."""
     codes = sorted(frequency_by_code)
     values = [frequency_by_code[code] for code in codes]
     if len(codes) < 2:
@@ -118,9 +119,6 @@ def choose_code(frequency_by_code, target):
     steps = np.diff(values)
     if not (np.all(steps > 0) or np.all(steps < 0)):
         raise MeasureError("frequency is not monotonic in the code")
-    low, high = min(values), max(values)
-    if not low <= target <= high:
-        raise MeasureError(f"{target} lies outside the trim range {low:.4g} to {high:.4g}")
     best = min(codes, key=lambda code: abs(frequency_by_code[code] - target))
     position = codes.index(best)
     neighbours = [codes[i] for i in (position - 1, position + 1) if 0 <= i < len(codes)]

@@ -1,0 +1,28 @@
+mismatch: untrimmed frequency of one mismatch sample from a set initial state
+.include netlist/rcosc.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+vsup sup 0 {vdd}
+rsup sup vdd 10
+vlogic logic 0 {vdd}
+
+xt4 0 0 0 logic logic t4 sky130_fd_sc_hd__inv_1
+xt3 logic 0 0 logic logic t3 sky130_fd_sc_hd__inv_1
+xt2 logic 0 0 logic logic t2 sky130_fd_sc_hd__inv_1
+xt1 logic 0 0 logic logic t1 sky130_fd_sc_hd__inv_1
+xt0 logic 0 0 logic logic t0 sky130_fd_sc_hd__inv_1
+
+xdut vdd 0 t4 t3 t2 t1 t0 clk rcosc
+
+xff clk 0 0 0 logic logic q sky130_fd_sc_hd__dfxtp_1
+cwire clk 0 20f
+
+.ic v(xdut.vc)=0.85
+.control
+set num_threads=1
+set wr_singlescale
+save v(clk)
+tran 0.1n 2.5u
+wrdata mismatch.dat v(clk)
+.endc
+.end

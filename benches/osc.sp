@@ -1,0 +1,31 @@
+osc: whole oscillator at the untrimmed code 16
+.include netlist/rcosc.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supply through its source resistance
+vsup sup 0 {vdd}
+rsup sup vdd 10
+vlogic logic 0 {vdd}
+
+* code 16 from kit inverters: trim4 high, the rest low
+xt4 0 0 0 logic logic t4 sky130_fd_sc_hd__inv_1
+xt3 logic 0 0 logic logic t3 sky130_fd_sc_hd__inv_1
+xt2 logic 0 0 logic logic t2 sky130_fd_sc_hd__inv_1
+xt1 logic 0 0 logic logic t1 sky130_fd_sc_hd__inv_1
+xt0 logic 0 0 logic logic t0 sky130_fd_sc_hd__inv_1
+
+xdut vdd 0 t4 t3 t2 t1 t0 clk rcosc
+
+* counter clock pin and its wire
+xff clk 0 0 0 logic logic q sky130_fd_sc_hd__dfxtp_1
+cwire clk 0 20f
+
+.ic v(xdut.vc)=0.85
+.control
+set num_threads=1
+set wr_singlescale
+save v(clk) vsup#branch
+tran 0.1n 3.5u
+wrdata osc.dat v(clk) vsup#branch
+.endc
+.end

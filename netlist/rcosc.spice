@@ -1,0 +1,20 @@
+.subckt rcosc VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK
+xbias VDD VSS irc irr icmp vtg rcosc_bias
+xgm VDD VSS vc cin ph phb vtg TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rcosc_gm
+xramp VDD VSS irc irr vc cin ph phb rcosc_ramp
+xcomp VDD VSS cin icmp ph phb rcosc_comp
+xbuf VDD VSS ph CLK rcosc_buf
+
+* integrating capacitor, top plate on vc
+xcint vc VSS sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+
+* estimated wire loads
+cwvc vc VSS 8f
+cwcin cin VSS 2f
+cwph ph VSS 5f
+cwphb phb VSS 5f
+cwvtg vtg VSS 6f
+cwirc irc VSS 4f
+cwirr irr VSS 4f
+cwicmp icmp VSS 4f
+.ends rcosc

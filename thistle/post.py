@@ -1,0 +1,68 @@
+"""Figures of the whole-circuit benches from the waveforms that their decks write.
+
+    python3 -m thistle.post osc|startup|mismatch   (reads $SIGNOFF_DIR)
+"""
+import os
+import sys
+from pathlib import Path
+
+from thistle import measure
+
+SKIP = 3
+
+
+def _folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def _level():
+    return float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
+
+
+def osc(folder):
+    wave = measure.read_wrdata(folder / "osc.dat", ["clk", "isup"])
+    level = _level()
+    freq = measure.frequency(wave["time"], wave["clk"], level, SKIP)
+    duty = measure.duty_cycle(wave["time"], wave["clk"], level, SKIP)
+    current = measure.mean_over_periods(wave["time"], -wave["isup"], wave["clk"], level, SKIP)
+    return {"freq_mhz": freq / 1e6, "duty_pct": duty, "idd_ua": current * 1e6}
+
+
+def mismatch(folder):
+    wave = measure.read_wrdata(folder / "mismatch.dat", ["clk"])
+    return {"freq_mhz": measure.frequency(wave["time"], wave["clk"], _level(), SKIP) / 1e6}
+
+
+def startup(folder):
+    ramp = measure.read_wrdata(folder / "startup.dat", ["clk"])
+    preset = measure.read_wrdata(folder / "preset.dat", ["clk"])
+    level = _level()
+    settle, settled = measure.settle_time(ramp["time"], ramp["clk"], level)
+    spans, _ = measure.periods(preset["time"], preset["clk"], level, SKIP)
+    reference = float(spans[-5:].mean())
+    return {"settle_us": settle * 1e6, "state_error_pct": 100.0 * (settled / reference - 1.0)}
+
+
+BENCHES = {"osc": osc, "mismatch": mismatch, "startup": startup}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m thistle.post {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]](_folder())
+    except measure.MeasureError as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

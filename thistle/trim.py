@@ -1,0 +1,143 @@
+"""Trim search at 27 C and 1.8 V, then the chosen code over temperature and supply.
+
+Run by signoff as a command bench (reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR), or by hand:
+    python3 -m thistle.trim --corner tt
+"""
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from thistle import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+TARGET_MHZ = 8.0
+STOP = 3.0e-6
+SKIP = 3
+FIRST_CODES = (0, 8, 16, 24, 31)
+TEMPS = (-40, -10, 27, 55, 85)
+SUPPLY_TEMPS = (27, -40, 85)
+SUPPLIES = (1.62, 1.8, 1.98)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def fixture(code, temp, vdd):
+    """Bench around the top cell: trim pins from kit inverters, supply through 10 ohm, counter load."""
+    lines = [f".temp {temp}", f"vsup sup 0 {vdd}", "rsup sup vdd 10", f"vlogic logic 0 {vdd}"]
+    for bit in range(4, -1, -1):
+        level = "0" if (code >> bit) & 1 else "logic"
+        lines.append(f"xt{bit} {level} 0 0 logic logic t{bit} sky130_fd_sc_hd__inv_1")
+    lines += ["xdut vdd 0 t4 t3 t2 t1 t0 clk rcosc",
+              "xff clk 0 0 0 logic logic q sky130_fd_sc_hd__dfxtp_1",
+              "cwire clk 0 20f",
+              ".ic v(xdut.vc)=0.85"]
+    return lines
+
+
+def deck(header, netlist, code, temp, vdd):
+    body = [f"trim code {code} at {temp} C and {vdd} V", f".include {header}", f".include {netlist}",
+            f".include {CELLS}", (ROOT / "netlist" / "rcosc.spice").read_text()]
+    body += fixture(code, temp, vdd)
+    body += [".control", "set num_threads=1", "set wr_singlescale", "save v(clk)",
+             f"tran 0.1n {STOP}", "wrdata clk.dat v(clk)", ".endc", ".end"]
+    return "\n".join(body) + "\n"
+
+
+def simulate(job):
+    header, netlist, folder, code, temp, vdd = job
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck(header, netlist, code, temp, vdd))
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?im)^(error|fatal)", log):
+        raise BenchError(f"ngspice failed in {folder}")
+    used = re.findall(r"Doing analysis at TEMP = ([-\d.]+)", log)
+    if not used or any(abs(float(value) - temp) > 1e-6 for value in used):
+        raise BenchError(f"{folder}: the run did not use {temp} C (log says {used})")
+    wave = measure.read_wrdata(folder / "clk.dat", ["clk"])
+    return measure.frequency(wave["time"], wave["clk"], vdd / 2, SKIP) / 1e6
+
+
+class Runner:
+    def __init__(self, header, netlist, folder, workers):
+        self.header, self.netlist, self.folder, self.workers = header, netlist, Path(folder), workers
+        self.done = {}
+
+    def __call__(self, points):
+        todo = [point for point in dict.fromkeys(points) if point not in self.done]
+        jobs = [(self.header, self.netlist, self.folder / f"c{code}_t{temp}_v{vdd}", code, temp, vdd)
+                for code, temp, vdd in todo]
+        with ThreadPoolExecutor(self.workers) as pool:
+            for point, value in zip(todo, pool.map(simulate, jobs)):
+                self.done[point] = value
+        return {point: self.done[point] for point in points}
+
+
+def search(run):
+    first = run([(code, 27, 1.8) for code in FIRST_CODES])
+    table = {code: first[(code, 27, 1.8)] for code in FIRST_CODES}
+    low = max((code for code in FIRST_CODES if table[code] <= TARGET_MHZ), default=0)
+    high = min((code for code in FIRST_CODES if table[code] >= TARGET_MHZ), default=31)
+    span = range(max(0, min(low, high) - 1), min(31, max(low, high) + 1) + 1)
+    more = run([(code, 27, 1.8) for code in span])
+    table |= {code: more[(code, 27, 1.8)] for code in span}
+    return table
+
+
+def evaluate(run):
+    table = search(run)
+    code, error, step = measure.choose_code(table, TARGET_MHZ)
+    points = [(code, temp, 1.8) for temp in TEMPS] + [(code, temp, vdd) for temp in SUPPLY_TEMPS for vdd in SUPPLIES]
+    found = run(points)
+    by_temp = {temp: found[(code, temp, 1.8)] for temp in TEMPS}
+    spreads = [measure.supply_spread({vdd: found[(code, temp, vdd)] for vdd in SUPPLIES}) for temp in SUPPLY_TEMPS]
+    figures = {"trim_code": code, "trim_error_pct": error, "step_pct": step,
+               "drift_pct": measure.drift(by_temp), "supply_shift_pct": max(spreads)}
+    record = {"codes_mhz": table, "temps_mhz": by_temp,
+              "supply_mhz": {f"{temp}C_{vdd}V": found[(code, temp, vdd)] for temp in SUPPLY_TEMPS for vdd in SUPPLIES}}
+    return figures, record
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="hand run at a named corner, without signoff")
+    parser.add_argument("--workers", type=int, default=min(8, os.cpu_count() or 1))
+    args = parser.parse_args(argv)
+    if args.corner:
+        sys.path.insert(0, str(ROOT))
+        from sizing import deck as hand, spice
+        folder = spice.BUILD / "hand" / "trim" / args.corner
+        folder.mkdir(parents=True, exist_ok=True)
+        process, passives, _, _ = spice.CORNERS[args.corner]
+        (folder / "header.spice").write_text(spice.header(process, passives, 27, 1.8))
+        (folder / "cells.spice").write_text("".join((ROOT / "netlist" / f"{name}.spice").read_text() for name in hand.LEAVES))
+        header, netlist = folder / "header.spice", folder / "cells.spice"
+    else:
+        try:
+            header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+            folder = Path(os.environ["SIGNOFF_DIR"])
+        except KeyError as missing:
+            print(f"trim: {missing} is not set; give --corner for a hand run", file=sys.stderr)
+            return 2
+    try:
+        figures, record = evaluate(Runner(header, netlist, folder, args.workers))
+    except (BenchError, measure.MeasureError, subprocess.TimeoutExpired) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    (folder / "trim.json").write_text(json.dumps(record, indent=1))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
