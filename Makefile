@@ -1,0 +1,35 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all tables sizing osc test unit signoff pending trim-tt startup-tt clean
+
+all: tables
+
+tables:
+	$(PYTHON) -m sizing.tables
+
+sizing: tables
+	$(PYTHON) -m sizing
+
+osc:
+	signoff sim signoff/rcosc.toml osc --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+test: unit pending signoff
+
+trim-tt:
+	$(PYTHON) -m thistle.trim --corner tt
+
+startup-tt:
+	signoff sim signoff/rcosc.toml startup --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,426 @@
+"""Sizing and block runs of rcosc_bias, the PTAT and CTAT current reference.
+
+    python3 -m sizing.bias            sizes, temperature coefficients, headroom, settle time
+    python3 -m sizing.bias --write    also rewrites netlist/rcosc_bias.spice from the sizes
+"""
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sizing import spice
+from sizing.tables import device_table, lookup
+
+NETLIST = spice.ROOT / "netlist" / "rcosc_bias.spice"
+RUNS = spice.BUILD / "bias" / "sizing"
+
+OUTPUT_CURRENT = 1.25e-6
+UNITS_PER_OUTPUT = 16
+UNIT_CURRENT = OUTPUT_CURRENT / UNITS_PER_OUTPUT
+
+# ptat units of each output; the rest of its 16 units are ctat
+PTAT_UNITS = {"IRR": 9, "IRC": 10, "ICMP": 5}
+OUTPUTS = ("IRC", "IRR", "ICMP")
+
+CORE_UNITS = 8            # nmos units in the ptat diode, and in the ctat diode
+CORE_RATIO = 4            # beta multiplier device ratio K
+PMOS_UNIT_SHARE = 2       # nmos unit currents carried by one pmos unit
+PULLUP_STACK = 3          # series pull-up devices of the start-up
+FEED_UNITS = 2            # pmos units feeding the ctat generator and the vtg stack
+
+UNIT_GM_ID = 20
+PMOS_GM_ID = 16
+CTAT_GM_ID = 20
+STACK_GM_ID = 20
+MIN_WIDTH = 0.42
+LOAD = "sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+
+TEMPS = (-40, -10, 27, 55, 85)
+PROCESS_PASSIVES = {"tt": "nom", "ss": "high", "ff": "low"}
+
+# res_high_po at w = 0.35 um, from the kit's model card
+RES_WIDTH = 0.35
+RES_SHEET = 325.0
+RES_WEFF = RES_WIDTH - 0.001 - 0.0672 * (0.69 - RES_WIDTH)
+RES_HEAD = 345.8312 / (RES_WEFF + 0.1558)
+RES_SEGMENT_MAX = 100.0
+
+COX = 8.4e-15             # gate capacitance per um2 of nfet_01v8
+AREA_SIDE = 0.29
+
+
+def grid(value, step=0.01):
+    return math.ceil(value / step - 1e-9) * step
+
+
+def width_for(device, length, gm_id, current, process="tt", temp=27):
+    table = device_table(device, length, process, temp)
+    return round(max(MIN_WIDTH, grid(current / lookup(table, "gm_id", gm_id, "id_w"), 0.05)), 2)
+
+
+def vgs_at(device, length, width, current, process="tt", temp=27):
+    table = device_table(device, length, process, temp)
+    return lookup(table, "id_w", current / width, "vgs")
+
+
+def gm_id_at(device, length, width, current, process="tt", temp=27):
+    table = device_table(device, length, process, temp)
+    return lookup(table, "id_w", current / width, "gm_id")
+
+
+def resistor_length(ohms, segments):
+    """Drawn length of each of `segments` equal res_high_po segments in series."""
+    return (ohms / segments - RES_HEAD) / RES_SHEET * RES_WEFF - 0.247
+
+
+def segments_for(ohms):
+    count = 1
+    while resistor_length(ohms, count) > RES_SEGMENT_MAX and count < 64:
+        count += 1
+    return count
+
+
+def size(rb_ohms=None, rc_ohms=None):
+    """Device sizes from the gm/ID tables at tt, 27 C; resistor values may be overridden."""
+    unit_length, pmos_length, ctat_length, stack_length = 4.0, 2.0, 4.0, 2.0
+    core_current = CORE_UNITS * UNIT_CURRENT
+    pmos_current = PMOS_UNIT_SHARE * UNIT_CURRENT
+    feed_current = FEED_UNITS * pmos_current
+    sizes = {
+        "unit": ("nfet_01v8", unit_length, width_for("nfet_01v8", unit_length, UNIT_GM_ID, UNIT_CURRENT)),
+        "pmos": ("pfet_01v8_lvt", pmos_length,
+                 width_for("pfet_01v8_lvt", pmos_length, PMOS_GM_ID, pmos_current)),
+    }
+    unit_width = sizes["unit"][2]
+    sizes["ratio"] = ("nfet_01v8", unit_length, CORE_UNITS * unit_width)
+
+    # beta multiplier resistor: weak-inversion estimate with the body effect of the K side
+    vgs_one = vgs_at("nfet_01v8", unit_length, CORE_UNITS * unit_width, core_current)
+    vgs_k = vgs_at("nfet_01v8", unit_length, CORE_RATIO * CORE_UNITS * unit_width, core_current)
+    slope = gm_id_at("nfet_01v8", unit_length, unit_width, UNIT_CURRENT) * 0.02585
+    rb_estimate = (vgs_one - vgs_k) * slope / core_current
+
+    # ctat generator: sense device at the ptat feed current, follower at the ctat current
+    sizes["sense"] = ("nfet_01v8_lvt", ctat_length,
+                      width_for("nfet_01v8_lvt", ctat_length, CTAT_GM_ID, feed_current))
+    sizes["follower"] = ("nfet_01v8_lvt", 2.0,
+                         width_for("nfet_01v8_lvt", 2.0, CTAT_GM_ID, core_current))
+    vgs_sense = vgs_at("nfet_01v8_lvt", ctat_length, sizes["sense"][2], feed_current)
+    rc_estimate = vgs_sense / core_current
+
+    # local loop of the ctat generator: keep its unity-gain frequency a third of the follower pole
+    gm_sense = CTAT_GM_ID * feed_current
+    gm_follower = CTAT_GM_ID * core_current
+    sense_gate = sizes["sense"][2] * ctat_length * COX
+    follower_pole = gm_follower / (sense_gate + 15e-15)
+    compensation = max(50e-15, 3 * gm_sense / follower_pole)
+    cap_length = 3.0
+    sizes["compensation"] = ("nfet_01v8", cap_length, round(grid(compensation / COX / cap_length, 0.05), 2))
+
+    # vtg stack: nfet_01v8 below an lvt device, both diodes in weak inversion
+    sizes["stack_low"] = ("nfet_01v8", stack_length,
+                          width_for("nfet_01v8", stack_length, STACK_GM_ID, feed_current))
+    sizes["stack_high"] = ("nfet_01v8_lvt", stack_length,
+                           width_for("nfet_01v8_lvt", stack_length, STACK_GM_ID, feed_current))
+
+    # start-up: weak pull-up gated by vtg, pull-down from the ptat gate, injector on the pmos gate
+    sizes["pullup"] = ("pfet_01v8", 15.0, MIN_WIDTH)
+    sizes["injector"] = ("nfet_01v8", 0.5, MIN_WIDTH)
+
+    rb = rb_ohms or rb_estimate
+    rc = rc_ohms or rc_estimate
+    sizes["rb"] = (rb, segments_for(rb))
+    sizes["rc"] = (rc, segments_for(rc))
+    sizes["estimates"] = {"rb": rb_estimate, "rc": rc_estimate, "vgs_sense": vgs_sense,
+                          "compensation": compensation}
+    return sizes
+
+
+def fet(name, drain, gate, source, body, device, length, width, reason):
+    area = AREA_SIDE * width
+    perimeter = 2 * (width + AREA_SIDE)
+    return (f"x{name} {drain} {gate} {source} {body} sky130_fd_pr__{device} w={width:g} l={length:g} "
+            f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g} $ {reason}")
+
+
+def resistor_chain(prefix, top, bottom, ohms, segments, reason):
+    length = resistor_length(ohms, segments)
+    nodes = [top] + [f"{prefix}{index}" for index in range(1, segments)] + [bottom]
+    return [f"x{prefix}{index + 1} {nodes[index]} {nodes[index + 1]} vss sky130_fd_pr__res_high_po "
+            f"w={RES_WIDTH:g} l={length:.2f} $ {reason}" for index in range(segments)]
+
+
+def netlist(sizes):
+    unit = sizes["unit"]
+    pmos = sizes["pmos"]
+    lines = [".subckt rcosc_bias vdd vss irc irr icmp vtg", "", "* beta multiplier"]
+    for index in range(1, CORE_UNITS // PMOS_UNIT_SHARE + 1):
+        lines.append(fet(f"pd{index}", "vp", "vp", "vdd", "vdd", *pmos, "pmos unit, gm/id 16 at 2 nmos units"))
+    for index in range(1, CORE_UNITS // PMOS_UNIT_SHARE + 1):
+        lines.append(fet(f"pm{index}", "vn", "vp", "vdd", "vdd", *pmos, "pmos unit, mirrors the k side"))
+    for index in range(1, CORE_UNITS + 1):
+        lines.append(fet(f"nd{index}", "vn", "vn", "vss", "vss", *unit, "nmos unit, gm/id 20, long for matching"))
+    for index in range(1, CORE_RATIO + 1):
+        lines.append(fet(f"nk{index}", "vp", "vn", "nb", "vss", *sizes["ratio"], "k = 4, one diode's width each"))
+    lines += resistor_chain("rb", "nb", "vss", *sizes["rb"], "r_b sets the ptat current")
+
+    lines += ["", "* ctat generator, fed from the multiplier"]
+    for index in range(1, FEED_UNITS + 1):
+        lines.append(fet(f"pf{index}", "cb", "vp", "vdd", "vdd", *pmos, "ptat feed of the sense device"))
+    lines.append(fet("ns", "cb", "ca", "vss", "vss", *sizes["sense"], "weak inversion for a steep ctat v_gs"))
+    lines.append(fet("nf", "vq", "cb", "ca", "vss", *sizes["follower"], "follower, weak inversion keeps cb low"))
+    lines += resistor_chain("rc", "ca", "vss", *sizes["rc"], "v_gs over r_c sets the ctat current")
+    lines.append(fet("cc", "vss", "cb", "vss", "vss", *sizes["compensation"],
+                     "gate cap, keeps the local loop a third below the follower pole"))
+    for index in range(1, CORE_UNITS // PMOS_UNIT_SHARE + 1):
+        lines.append(fet(f"qd{index}", "vq", "vq", "vdd", "vdd", *pmos, "pmos unit, ctat diode"))
+    for index in range(1, CORE_UNITS // PMOS_UNIT_SHARE + 1):
+        lines.append(fet(f"qm{index}", "vc", "vq", "vdd", "vdd", *pmos, "pmos unit, ctat mirror"))
+    for index in range(1, CORE_UNITS + 1):
+        lines.append(fet(f"cd{index}", "vc", "vc", "vss", "vss", *unit, "nmos unit, ctat diode"))
+
+    for port in OUTPUTS:
+        name = port.lower()
+        ptat = PTAT_UNITS[port]
+        lines += ["", f"* {name} sink, {ptat} ptat and {UNITS_PER_OUTPUT - ptat} ctat units"]
+        for index in range(1, ptat + 1):
+            lines.append(fet(f"{name}p{index}", name, "vn", "vss", "vss", *unit, "ptat unit"))
+        for index in range(1, UNITS_PER_OUTPUT - ptat + 1):
+            lines.append(fet(f"{name}c{index}", name, "vc", "vss", "vss", *unit, "ctat unit"))
+
+    lines += ["", "* gate drive level"]
+    for index in range(1, FEED_UNITS + 1):
+        lines.append(fet(f"pt{index}", "vtg", "vp", "vdd", "vdd", *pmos, "ptat feed of the stack"))
+    lines.append(fet("tu", "vtg", "vtg", "tm", "vss", *sizes["stack_high"], "lvt diode, gm/id 20"))
+    lines.append(fet("tl", "tm", "tm", "vss", "vss", *sizes["stack_low"], "diode, gm/id 20"))
+
+    lines += ["", "* start-up"]
+    for index in range(1, PULLUP_STACK + 1):
+        top = "vdd" if index == 1 else f"su{index - 1}"
+        bottom = "su" if index == PULLUP_STACK else f"su{index}"
+        lines.append(fet(f"su{index}", bottom, "vtg", top, "vdd", *sizes["pullup"],
+                         "longest clean bin, stacked to stay weak at ff"))
+    lines.append(fet("sd", "su", "vn", "vss", "vss", *unit, "one unit outweighs the pull-up"))
+    lines.append(fet("si", "vp", "su", "vss", "vss", *sizes["injector"], "pulls vp low while su is high"))
+    lines += ["", ".ends rcosc_bias"]
+    return "\n".join(lines) + "\n"
+
+
+def bench(vdd_value, body):
+    """Block with its real loads: one diode-connected pfet_01v8_lvt per output."""
+    lines = [f"vsup vs 0 dc {vdd_value}", "rsup vs vdd 10",
+             "xbias vdd 0 irc irr icmp vtg rcosc_bias"]
+    for port in ("irc", "irr", "icmp"):
+        lines.append(f"vm{port} l{port} {port} 0")
+        lines.append(f"xl{port} l{port} l{port} vdd vdd {LOAD}")
+    return "\n".join(lines) + "\n" + body
+
+
+def deck(text, process, temp, vdd_value, netlist_text):
+    return ("rcosc_bias sizing run\n" + spice.header(process, PROCESS_PASSIVES[process], temp, vdd_value)
+            + netlist_text + bench(vdd_value, text) + ".end\n")
+
+
+OPERATING = """.control
+set num_threads=1
+op
+print i(vmirc) i(vmirr) i(vmicmp) v(vtg) v(xbias.vn) v(xbias.vc)
+.endc
+"""
+
+
+def operating(process, temp, vdd_value, netlist_text, folder):
+    log = spice.run(deck(OPERATING, process, temp, vdd_value, netlist_text), folder)
+    found = printed(log)
+    return {port: found[f"i(vm{port.lower()})"] for port in OUTPUTS} | {"vtg": found["v(vtg)"]}
+
+
+def refine(limit=6):
+    """Scale R_B and R_C until the ptat and ctat unit currents meet the unit current at tt, 27 C."""
+    rb = rc = None
+    for step in range(limit):
+        sizes = size(rb, rc)
+        text = netlist(sizes)
+        probe = (".control\nset num_threads=1\nop\n"
+                 "print @m.xbias.xircp1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xircc1.msky130_fd_pr__nfet_01v8[id]\n"
+                 ".endc\n")
+        found = printed(spice.run(deck(probe, "tt", 27, 1.8, text), RUNS / "refine"))
+        ptat = found["@m.xbias.xircp1.msky130_fd_pr__nfet_01v8[id]"]
+        ctat = found["@m.xbias.xircc1.msky130_fd_pr__nfet_01v8[id]"]
+        rb, rc = sizes["rb"][0] * ptat / UNIT_CURRENT, sizes["rc"][0] * ctat / UNIT_CURRENT
+        if abs(ptat / UNIT_CURRENT - 1) < 0.003 and abs(ctat / UNIT_CURRENT - 1) < 0.003:
+            return sizes, step + 1
+    return size(rb, rc), limit
+
+
+def printed(log):
+    """Every 'name = number' line of a log, device parameters included."""
+    found = {}
+    for line in log.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and value.split():
+            try:
+                found[name.strip().lower()] = float(value.split()[0].rstrip(","))
+            except ValueError:
+                pass
+    return found
+
+
+def fit(temps, values):
+    """Linear (ppm/K) and quadratic (ppm/K2) parts about 27 C."""
+    x = np.array(temps, float) - 27.0
+    y = np.array(values) / np.interp(0.0, x, values) - 1.0
+    quadratic, linear, _ = np.polyfit(x, y, 2)
+    return linear * 1e6, quadratic * 1e6
+
+
+HEADROOM = {
+    "beta multiplier pmos diode": ("pd1", "pfet_01v8_lvt"),
+    "beta multiplier pmos mirror": ("pm1", "pfet_01v8_lvt"),
+    "beta multiplier nmos diode": ("nd1", "nfet_01v8"),
+    "beta multiplier k side": ("nk1", "nfet_01v8"),
+    "ctat feed": ("pf1", "pfet_01v8_lvt"),
+    "ctat sense": ("ns", "nfet_01v8_lvt"),
+    "ctat follower": ("nf", "nfet_01v8_lvt"),
+    "ctat pmos diode": ("qd1", "pfet_01v8_lvt"),
+    "ctat pmos mirror": ("qm1", "pfet_01v8_lvt"),
+    "ctat nmos diode": ("cd1", "nfet_01v8"),
+    "irc sink": ("ircp1", "nfet_01v8"),
+    "irr sink": ("irrp1", "nfet_01v8"),
+    "icmp sink": ("icmpp1", "nfet_01v8"),
+    "vtg feed": ("pt1", "pfet_01v8_lvt"),
+    "vtg upper diode": ("tu", "nfet_01v8_lvt"),
+    "vtg lower diode": ("tl", "nfet_01v8"),
+}
+
+
+def headroom(netlist_text):
+    names = []
+    for instance, device in HEADROOM.values():
+        for quantity in ("vds", "vdsat", "id"):
+            names.append(f"@m.xbias.x{instance}.msky130_fd_pr__{device}[{quantity}]")
+    text = ".control\nset num_threads=1\nop\nprint " + " ".join(names) + "\n.endc\n"
+    found = printed(spice.run(deck(text, "ss", -40, 1.62, netlist_text), RUNS / "headroom"))
+    rows = []
+    for label, (instance, device) in HEADROOM.items():
+        base = f"@m.xbias.x{instance}.msky130_fd_pr__{device}"
+        vds, vdsat, current = (abs(found[f"{base}[{quantity}]"]) for quantity in ("vds", "vdsat", "id"))
+        rows.append((label, vds, vdsat, vds - vdsat, current))
+    return rows
+
+
+SETTLE = """.control
+set num_threads=1
+tran 20n {stop}u 0 20n
+let iref = i(vmirc) + i(vmirr) + i(vmicmp)
+meas tran final avg iref from={settled}u to={stop}u
+meas tran isupply avg i(vsup) from={settled}u to={stop}u
+let band = abs(iref - final) - 0.02 * final
+meas tran vdd90 when v(vdd)={supply90} rise=1
+meas tran ref90 when iref={ninety} rise=last
+meas tran ref2 when band=0 fall=last
+.endc
+"""
+
+
+def settle(process, temp, vdd_value, netlist_text, folder, ramp=10.0, stop=30.0):
+    final_guess = operating(process, temp, vdd_value, netlist_text, Path(folder) / "op")
+    total = sum(final_guess[port] for port in OUTPUTS)
+    body = SETTLE.format(stop=stop, settled=stop - 3, supply90=0.9 * vdd_value, ninety=-0.9 * total)
+    ramp_deck = deck(body, process, temp, vdd_value, netlist_text).replace(
+        f"vsup vs 0 dc {vdd_value}", f"vsup vs 0 dc {vdd_value} pwl(0 0 {ramp}u {vdd_value})")
+    found = printed(spice.run(ramp_deck, folder))
+    return {"supply": -found.get("isupply", math.nan), "final": -found.get("final", math.nan),
+            "dc": total, "vdd90": found.get("vdd90", math.nan) * 1e6,
+            "ref90": found.get("ref90", math.nan) * 1e6, "ref2": found.get("ref2", math.nan) * 1e6}
+
+
+def report():
+    sizes, steps = refine()
+    text = netlist(sizes)
+    if not NETLIST.exists() or NETLIST.read_text() != text:
+        raise RuntimeError(f"{NETLIST} differs from the sizes; rerun with --write")
+    out = ["rcosc_bias sizes (tt, 27 C)", ""]
+    out.append(f"{'device':14}{'type':16}{'L um':>7}{'W um':>7}{'gm/ID':>7}{'I uA':>8}")
+    currents = {"unit": UNIT_CURRENT, "pmos": PMOS_UNIT_SHARE * UNIT_CURRENT,
+                "ratio": CORE_UNITS * UNIT_CURRENT / CORE_RATIO,
+                "sense": FEED_UNITS * PMOS_UNIT_SHARE * UNIT_CURRENT,
+                "follower": CORE_UNITS * UNIT_CURRENT,
+                "stack_low": FEED_UNITS * PMOS_UNIT_SHARE * UNIT_CURRENT,
+                "stack_high": FEED_UNITS * PMOS_UNIT_SHARE * UNIT_CURRENT}
+    for key in ("unit", "pmos", "ratio", "sense", "follower", "stack_low", "stack_high",
+                "compensation", "pullup", "injector"):
+        device, length, width = sizes[key]
+        if key in currents:
+            gm_id = gm_id_at(device, length, width, currents[key])
+            out.append(f"{key:14}{device:16}{length:7.2f}{width:7.2f}{gm_id:7.1f}{currents[key] * 1e6:8.3f}")
+        else:
+            out.append(f"{key:14}{device:16}{length:7.2f}{width:7.2f}{'':>7}{'':>8}")
+    estimates = sizes["estimates"]
+    for key, label in (("rb", "R_B"), ("rc", "R_C")):
+        ohms, segments = sizes[key]
+        out.append(f"{label}: {ohms / 1e3:.1f} kohm as {segments} x res_high_po w={RES_WIDTH} "
+                   f"l={resistor_length(ohms, segments):.2f} (table estimate {estimates[key] / 1e3:.1f} kohm, "
+                   f"{steps} ngspice steps)")
+    out.append(f"compensation at cb: {estimates['compensation'] * 1e15:.0f} fF wanted")
+    out.append("unit mix per output (ptat/ctat): " + ", ".join(
+        f"{port} {PTAT_UNITS[port]}/{UNITS_PER_OUTPUT - PTAT_UNITS[port]}" for port in OUTPUTS))
+
+    # temperature coefficients
+    jobs, keys = [], []
+    for process in PROCESS_PASSIVES:
+        for temp in TEMPS:
+            keys.append((process, temp))
+            jobs.append((process, temp))
+    results = {}
+    for start in range(0, len(jobs), 2):
+        batch = jobs[start:start + 2]
+        found = spice.run_many([(deck(OPERATING, process, temp, 1.8, text), RUNS / f"tc_{process}_{temp}")
+                                for process, temp in batch], workers=2)
+        for (process, temp), log in zip(batch, found):
+            values = printed(log)
+            results[(process, temp)] = {port: -values[f"i(vm{port.lower()})"] for port in OUTPUTS}
+            results[(process, temp)]["vtg"] = values["v(vtg)"]
+    out += ["", "output currents at 1.8 V (uA), linear ppm/K and quadratic ppm/K2 about 27 C"]
+    out.append(f"{'output':7}{'corner':7}" + "".join(f"{temp:>8} C" for temp in TEMPS) + f"{'linear':>9}{'quad':>8}")
+    for port in OUTPUTS:
+        for process in PROCESS_PASSIVES:
+            values = [results[(process, temp)][port] for temp in TEMPS]
+            linear, quadratic = fit(TEMPS, values)
+            out.append(f"{port:7}{process:7}" + "".join(f"{value * 1e6:10.4f}" for value in values)
+                       + f"{linear:9.0f}{quadratic:8.2f}")
+    out.append(f"{'VTG V':7}{'':7}")
+    for process in PROCESS_PASSIVES:
+        out.append(f"{'VTG':7}{process:7}" + "".join(f"{results[(process, temp)]['vtg']:10.3f}" for temp in TEMPS))
+
+    out += ["", "headroom at ss, -40 C, 1.62 V (V)"]
+    out.append(f"{'branch':30}{'vds':>7}{'vdsat':>7}{'margin':>8}{'id uA':>8}")
+    for label, vds, vdsat, margin, current in headroom(text):
+        out.append(f"{label:30}{vds:7.3f}{vdsat:7.3f}{margin:8.3f}{current * 1e6:8.3f}")
+
+    out += ["", "settle budget: supply at 90% at 9 us of a 10 us ramp, reference within 2% by 13 us",
+            f"{'corner':9}{'vdd90 us':>9}{'90% us':>8}{'2% us':>8}{'after vdd90':>12}{'budget':>8}{'I_DD uA':>9}"]
+    corner_runs = [(name, spice.CORNERS[name]) for name in ("tt", "ss_cold", "ff_hot")]
+    for name, (process, _, vdd_value, temp) in corner_runs:
+        figures = settle(process, temp, vdd_value, text, RUNS / f"settle_{name}")
+        after = figures["ref2"] - figures["vdd90"]
+        out.append(f"{name:9}{figures['vdd90']:9.2f}{figures['ref90']:8.2f}{figures['ref2']:8.2f}"
+                   f"{after:12.2f}{4.0:8.1f}{figures['supply'] * 1e6:9.3f}")
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--write", action="store_true")
+    args = parser.parse_args(argv)
+    if args.write:
+        sizes, _ = refine()
+        NETLIST.write_text(netlist(sizes))
+    print(report(), end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
