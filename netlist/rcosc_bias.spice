@@ -118,13 +118,13 @@ xtl tm tm vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08
 
 * start-up
 * the pull-up gate sits on vss because vtg floats near 0.9 V in the zero-current state at ss, -40 C and starves it
-xsu1 su1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ six longest bins in series, about 0.12 uA at tt
+xsu1 su1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 6 longest bins in series, about 0.12 uA at tt
 xsu2 su2 vss su1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up stack
 xsu3 su3 vss su2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up stack
 xsu4 su4 vss su3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up stack
 xsu5 su5 vss su4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up stack
 xsu6 su vss su5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up stack
-xsd su vn vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=4 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ four units, twice the pull-up at ff, 85 C
+xsd su vn vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=4 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ 4 units, twice the pull-up at ff, 85 C
 xsi vp su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls vp low while su is high
 
 .ends rcosc_bias

@@ -27,7 +27,8 @@ OUTPUTS = ("IRC", "IRR", "ICMP")
 CORE_UNITS = 8            # nmos units in the ptat diode, and in the ctat diode
 CORE_RATIO = 4            # beta multiplier device ratio K
 PMOS_UNIT_SHARE = 2       # nmos unit currents carried by one pmos unit
-PULLUP_STACK = 3          # series pull-up devices of the start-up
+PULLUP_STACK = 6          # series pull-up devices of the start-up
+PULLDOWN_UNITS = 4        # nmos unit widths in the start-up pull-down
 FEED_UNITS = 2            # pmos units feeding the ctat generator and the vtg stack
 
 UNIT_GM_ID = 20
@@ -125,9 +126,11 @@ def size(rb_ohms=None, rc_ohms=None):
     sizes["stack_high"] = ("nfet_01v8_lvt", stack_length,
                            width_for("nfet_01v8_lvt", stack_length, STACK_GM_ID, feed_current))
 
-    # start-up: weak pull-up gated by vtg, pull-down from the ptat gate, injector on the pmos gate
+    # start-up: weak pull-up gated by vss, pull-down from the ptat gate, injector on the pmos gate
+    # vtg floats near 0.9 V in the zero-current state at ss, -40 C, so it cannot gate the pull-up
     sizes["pullup"] = ("pfet_01v8", 15.0, MIN_WIDTH)
     sizes["injector"] = ("nfet_01v8", 0.5, MIN_WIDTH)
+    sizes["pulldown"] = ("nfet_01v8", unit_length, round(PULLDOWN_UNITS * unit_width, 2))
 
     rb = rb_ohms or rb_estimate
     rc = rc_ohms or rc_estimate
@@ -196,13 +199,17 @@ def netlist(sizes):
     lines.append(fet("tu", "vtg", "vtg", "tm", "vss", *sizes["stack_high"], "lvt diode, gm/id 20"))
     lines.append(fet("tl", "tm", "tm", "vss", "vss", *sizes["stack_low"], "diode, gm/id 20"))
 
-    lines += ["", "* start-up"]
+    lines += ["", "* start-up",
+              "* the pull-up gate sits on vss because vtg floats near 0.9 V in the zero-current state "
+              "at ss, -40 C and starves it"]
     for index in range(1, PULLUP_STACK + 1):
         top = "vdd" if index == 1 else f"su{index - 1}"
         bottom = "su" if index == PULLUP_STACK else f"su{index}"
-        lines.append(fet(f"su{index}", bottom, "vtg", top, "vdd", *sizes["pullup"],
-                         "longest clean bin, stacked to stay weak at ff"))
-    lines.append(fet("sd", "su", "vn", "vss", "vss", *unit, "one unit outweighs the pull-up"))
+        reason = (f"{PULLUP_STACK} longest bins in series, about 0.12 uA at tt" if index == 1
+                  else "pull-up stack")
+        lines.append(fet(f"su{index}", bottom, "vss", top, "vdd", *sizes["pullup"], reason))
+    lines.append(fet("sd", "su", "vn", "vss", "vss", *sizes["pulldown"],
+                     f"{PULLDOWN_UNITS} units, twice the pull-up at ff, 85 C"))
     lines.append(fet("si", "vp", "su", "vss", "vss", *sizes["injector"], "pulls vp low while su is high"))
     lines += ["", ".ends rcosc_bias"]
     return "\n".join(lines) + "\n"
