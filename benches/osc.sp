@@ -20,6 +20,8 @@ xdut vdd 0 t4 t3 t2 t1 t0 clk rcosc
 xff clk 0 0 0 logic logic q sky130_fd_sc_hd__dfxtp_1
 cwire clk 0 20f
 
+* preset state: bias nodes near their settled values, then vc
+.nodeset v(xdut.xbias.vp)={vdd-0.45} v(xdut.xbias.vn)=0.59 v(xdut.xbias.vq)={vdd-0.45} v(xdut.xbias.vc)=0.59
 .ic v(xdut.vc)=0.85
 .control
 set num_threads=1

@@ -8,28 +8,35 @@ rrsup rsup_in rvdd 10
 * preset copy: supply on from the start, initial state set below
 vfix fsup_in 0 {vdd}
 rfsup fsup_in fvdd 10
-vlogic logic 0 {vdd}
 
-xt4 0 0 0 logic logic t4 sky130_fd_sc_hd__inv_1
-xt3 logic 0 0 logic logic t3 sky130_fd_sc_hd__inv_1
-xt2 logic 0 0 logic logic t2 sky130_fd_sc_hd__inv_1
-xt1 logic 0 0 logic logic t1 sky130_fd_sc_hd__inv_1
-xt0 logic 0 0 logic logic t0 sky130_fd_sc_hd__inv_1
+* code 16 from kit inverters on each copy's own supply, so the pins ramp with the chip
+xrt4 0 0 0 rvdd rvdd rt4 sky130_fd_sc_hd__inv_1
+xrt3 rvdd 0 0 rvdd rvdd rt3 sky130_fd_sc_hd__inv_1
+xrt2 rvdd 0 0 rvdd rvdd rt2 sky130_fd_sc_hd__inv_1
+xrt1 rvdd 0 0 rvdd rvdd rt1 sky130_fd_sc_hd__inv_1
+xrt0 rvdd 0 0 rvdd rvdd rt0 sky130_fd_sc_hd__inv_1
+xft4 0 0 0 fvdd fvdd ft4 sky130_fd_sc_hd__inv_1
+xft3 fvdd 0 0 fvdd fvdd ft3 sky130_fd_sc_hd__inv_1
+xft2 fvdd 0 0 fvdd fvdd ft2 sky130_fd_sc_hd__inv_1
+xft1 fvdd 0 0 fvdd fvdd ft1 sky130_fd_sc_hd__inv_1
+xft0 fvdd 0 0 fvdd fvdd ft0 sky130_fd_sc_hd__inv_1
 
-xramp rvdd 0 t4 t3 t2 t1 t0 rclk rcosc
-xffr rclk 0 0 0 logic logic rq sky130_fd_sc_hd__dfxtp_1
+xramp rvdd 0 rt4 rt3 rt2 rt1 rt0 rclk rcosc
+xffr rclk 0 0 0 rvdd rvdd rq sky130_fd_sc_hd__dfxtp_1
 crwire rclk 0 20f
 
-xfix fvdd 0 t4 t3 t2 t1 t0 fclk rcosc
-xfff fclk 0 0 0 logic logic fq sky130_fd_sc_hd__dfxtp_1
+xfix fvdd 0 ft4 ft3 ft2 ft1 ft0 fclk rcosc
+xfff fclk 0 0 0 fvdd fvdd fq sky130_fd_sc_hd__dfxtp_1
 cfwire fclk 0 20f
 
+* preset state of the fixed copy: bias nodes near their settled values, then vc
+.nodeset v(xfix.xbias.vp)={vdd-0.45} v(xfix.xbias.vn)=0.59 v(xfix.xbias.vq)={vdd-0.45} v(xfix.xbias.vc)=0.59
 .ic v(xfix.vc)=0.85
 .control
 set num_threads=1
 set wr_singlescale
 save v(rclk) v(fclk)
-tran 0.2n 35u
+tran 0.25n 30u
 wrdata startup.dat v(rclk)
 wrdata preset.dat v(fclk)
 .endc

@@ -320,6 +320,7 @@ def headroom(netlist_text):
 
 SETTLE = """.control
 set num_threads=1
+option method=gear
 tran 20n {stop}u 0 20n
 let iref = i(vmirc) + i(vmirr) + i(vmicmp)
 meas tran final avg iref from={settled}u to={stop}u
@@ -335,11 +336,11 @@ meas tran ref2 when band=0 fall=last
 def settle(process, temp, vdd_value, netlist_text, folder, ramp=10.0, stop=30.0):
     final_guess = operating(process, temp, vdd_value, netlist_text, Path(folder) / "op")
     total = sum(final_guess[port] for port in OUTPUTS)
-    body = SETTLE.format(stop=stop, settled=stop - 3, supply90=0.9 * vdd_value, ninety=-0.9 * total)
+    body = SETTLE.format(stop=stop, settled=stop - 3, supply90=0.9 * vdd_value, ninety=0.9 * total)
     ramp_deck = deck(body, process, temp, vdd_value, netlist_text).replace(
         f"vsup vs 0 dc {vdd_value}", f"vsup vs 0 dc {vdd_value} pwl(0 0 {ramp}u {vdd_value})")
     found = printed(spice.run(ramp_deck, folder))
-    return {"supply": -found.get("isupply", math.nan), "final": -found.get("final", math.nan),
+    return {"supply": -found.get("isupply", math.nan), "final": found.get("final", math.nan),
             "dc": total, "vdd90": found.get("vdd90", math.nan) * 1e6,
             "ref90": found.get("ref90", math.nan) * 1e6, "ref2": found.get("ref2", math.nan) * 1e6}
 
@@ -388,7 +389,7 @@ def report():
                                 for process, temp in batch], workers=2)
         for (process, temp), log in zip(batch, found):
             values = printed(log)
-            results[(process, temp)] = {port: -values[f"i(vm{port.lower()})"] for port in OUTPUTS}
+            results[(process, temp)] = {port: values[f"i(vm{port.lower()})"] for port in OUTPUTS}
             results[(process, temp)]["vtg"] = values["v(vtg)"]
     out += ["", "output currents at 1.8 V (uA), linear ppm/K and quadratic ppm/K2 about 27 C"]
     out.append(f"{'output':7}{'corner':7}" + "".join(f"{temp:>8} C" for temp in TEMPS) + f"{'linear':>9}{'quad':>8}")

@@ -15,7 +15,8 @@ from pathlib import Path
 from thistle import measure
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+         / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice")
 TARGET_MHZ = 8.0
 STOP = 3.0e-6
 SKIP = 3
@@ -38,6 +39,8 @@ def fixture(code, temp, vdd):
     lines += ["xdut vdd 0 t4 t3 t2 t1 t0 clk rcosc",
               "xff clk 0 0 0 logic logic q sky130_fd_sc_hd__dfxtp_1",
               "cwire clk 0 20f",
+              f".nodeset v(xdut.xbias.vp)={vdd - 0.45:.3f} v(xdut.xbias.vn)=0.59"
+              f" v(xdut.xbias.vq)={vdd - 0.45:.3f} v(xdut.xbias.vc)=0.59",
               ".ic v(xdut.vc)=0.85"]
     return lines
 
