@@ -6,7 +6,7 @@ xcomp VDD VSS cin icmp ph phb rcosc_comp
 xbuf VDD VSS ph CLK rcosc_buf
 
 * integrating capacitor, top plate on vc
-xcint vc VSS sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+xcint vc VSS sky130_fd_pr__cap_mim_m3_1 w=34.38 l=34.38
 
 * estimated wire loads
 cwvc vc VSS 8f

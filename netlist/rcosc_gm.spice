@@ -2,29 +2,46 @@
 
 .subckt rcosc_gm VDD VSS VC CIN PH PHB VTG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
-* transconductor, in its own p-well over deep n-well
-* w=10 l=1 puts the 12.5 uA trip at gm/id about 16, where the body-effect step is 50 mV at v_sb 0.3 V
-XM1 CIN VC VS PW sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* p-well to deep n-well junction, 14 um x 5 um well
-XDW PW VDD sky130_fd_pr__diode_pw2nd_05v5 area=7e-11 perim=3.8e-05
+* transconductor in its own p-well over deep n-well
+XM1 CIN VC VS PW sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/id 16 at the 12.5 uA trip
+* the p-well to deep n-well junction (14 um x 5 um, about 28 fF) is left to extraction: the kit's diode
+* models put round-off current steps of several microamps into ngspice transients, which flipped the comparator
+
+* non-overlapping gates for the well and dummy switches
+* ph and phb cross near mid-supply, where both switches of a pair conduct and short vs to vss for a moment;
+* at -40 C that kick flipped the comparator back at every lower trip, so each gate waits for the other to fall
+XNA1 NA PHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNA2 PHN PHBN NA VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNA3 PHN PHB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNA4 PHN PHBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB1 NB PH VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNB2 PHBN PHN NB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNB3 PHBN PH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB4 PHBN PHN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * body switches
-XSB0 PW PH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSB1 PW PHB VS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB0 PW PHN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB1 PW PHBN VS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* charge cancel on the source: the well step at the rise of ph draws charge from vs through m1's source junction
+* and the dummy plate, which kicks i_1 and flips the comparator back; this gate on ph returns that charge
+XKC VS PH VS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3.5 fF inverted, inside the 2 to 6 fF that gives clean periods
 
 * antiphase dummy gate
-* the plate steps from v_s to 0 when the well steps from 0 to v_s, which cancels the charge that m1's gate-to-body capacitance puts on vc
-XSD0 PWB PH VS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSD1 PWB PHB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD PWB VC PWB VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* the plate steps from v_s to 0 when the well steps from 0 to v_s, so its charge on vc cancels that of m1's gate-to-body capacitance
+XSD0 PWB PHN VS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSD1 PWB PHBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD PWB VC PWB VSS sky130_fd_pr__nfet_01v8_lvt w=1.36 l=0.5 ad=0.3944 as=0.3944 pd=3.3 ps=3.3 $ zero net charge per trip in core_inject
 
-* degeneration, all segments w=2, base at the top so that trim switches sit near vss
-XR5 VS T4 VSS sky130_fd_pr__res_high_po w=2 l=101.75
-XR4 T4 T3 VSS sky130_fd_pr__res_high_po w=2 l=46.52
-XR3 T3 T2 VSS sky130_fd_pr__res_high_po w=2 l=22.64
-XR2 T2 T1 VSS sky130_fd_pr__res_high_po w=2 l=10.70
-XR1 T1 T0 VSS sky130_fd_pr__res_high_po w=2 l=4.73
-XR0 T0 VSS VSS sky130_fd_pr__res_high_po w=2 l=1.75
+* degeneration, w=2; the base sits at the top so that the trim switches sit near vss
+* bits 0 to 3 are binary in ohms with each switch's own on-resistance and the segment's head resistance counted,
+* 470 ohm a step; bit 4 keeps R at code 0 and code 16
+XR5 VS T4 VSS sky130_fd_pr__res_high_po w=2 l=101.75 $ base, R at code 31
+XR4 T4 T3 VSS sky130_fd_pr__res_high_po w=2 l=46.49 $ bit 4
+XR3 T3 T2 VSS sky130_fd_pr__res_high_po w=2 l=22.28 $ bit 3
+XR2 T2 T1 VSS sky130_fd_pr__res_high_po w=2 l=10.69 $ bit 2
+XR1 T1 T0 VSS sky130_fd_pr__res_high_po w=2 l=4.89 $ bit 1
+XR0 T0 VSS VSS sky130_fd_pr__res_high_po w=2 l=1.98 $ bit 0
 
 * trim switches, each shorts its segment when its bit is 1
 XS4 T4 G4 T3 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -35,25 +52,25 @@ XS0 T0 G0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58
 
 * switch gate drivers on vtg
 * the first stage takes a 1.8 V input on a vtg supply, which leaves its pmos reverse biased when the pin is high
-XP4A B4 TRIM4 VTG VTG sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XN4A B4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP4B G4 B4 VTG VTG sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XN4B G4 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP3A B3 TRIM3 VTG VTG sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XN3A B3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP3B G3 B3 VTG VTG sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XN3B G3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP2A B2 TRIM2 VTG VTG sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XN2A B2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP2B G2 B2 VTG VTG sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XN2B G2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP1A B1 TRIM1 VTG VTG sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XN1A B1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP1B G1 B1 VTG VTG sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XN1B G1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP0A B0 TRIM0 VTG VTG sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XN0A B0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP0B G0 B0 VTG VTG sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XN0B G0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP4A B4 TRIM4 VTG VTG sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN4A B4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP4B G4 B4 VTG VTG sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN4B G4 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP3A B3 TRIM3 VTG VTG sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN3A B3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP3B G3 B3 VTG VTG sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN3B G3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2A B2 TRIM2 VTG VTG sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN2A B2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2B G2 B2 VTG VTG sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN2B G2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP1A B1 TRIM1 VTG VTG sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN1A B1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP1B G1 B1 VTG VTG sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN1B G1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP0A B0 TRIM0 VTG VTG sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN0A B0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP0B G0 B0 VTG VTG sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN0B G0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends rcosc_gm

@@ -1,69 +1,135 @@
-rcosc_comp delay through the real CIN load
+rcosc_comp delay in the running core loop
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* supply, comparator fed through its own ammeter
-Vsup vsup 0 {vdd}
-Rsup vsup vdd 10
-Vicmp vdd vddc 0
+* supply through its source resistance, comparator on its own ammeter
+vsup sup 0 {vdd}
+rsup sup vdd 10
+vicmp vdd vddc 0
+vlogic logic 0 {vdd}
 
-* transconductor fixture: M1 with degeneration, gate ramped at the VC slope
-.param vtrip=0.8 span=0.06 slope=0.93e6 settle=30n
-.param tramp={2*span/slope}
-Vg gdrv 0 PWL(0 {vtrip-span} {settle} {vtrip-span} {settle+tramp} {vtrip+span} {2*settle+tramp} {vtrip+span} {2*settle+2*tramp} {vtrip-span})
-Rg gdrv g 1k
-Vm1 cin drain 0
-XM1 drain g src 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XR src 0 0 sky130_fd_pr__res_high_po w=0.35 l=23.2
+* code 16 from kit inverters
+xt4 0 0 0 logic logic t4 sky130_fd_sc_hd__inv_1
+xt3 logic 0 0 logic logic t3 sky130_fd_sc_hd__inv_1
+xt2 logic 0 0 logic logic t2 sky130_fd_sc_hd__inv_1
+xt1 logic 0 0 logic logic t1 sky130_fd_sc_hd__inv_1
+xt0 logic 0 0 logic logic t0 sky130_fd_sc_hd__inv_1
 
-* cascoded i_r source
-Iref pref 0 12.5u
-Icas pcas 0 2.5u
-XPD topr pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPCR pref pcas topr vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPCD pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPT top pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPC ir pcas top vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Vmr ir cin 0
-.nodeset v(pref)={vdd-0.6} v(topr)={vdd-0.2} v(top)={vdd-0.2}
+* core with cin split into the transconductor and reference sides
+xbias vdd 0 irc irr icmp vtg rcosc_bias
+xgm vdd 0 vc cinm ph phb vtg t4 t3 t2 t1 t0 rcosc_gm
+xramp vdd 0 irc irr vc cinr ph phb rcosc_ramp
+vm1 cin cinm 0
+vmr cinr cin 0
+xcomp vddc 0 cin icmp ph phb rcosc_comp
+xcint vc 0 sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
-* icmp sink
-Ibias vdd nbias 1.25u
-XNS nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNI icmp nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* clock buffer, counter pin and wire loads
+xbuf vdd 0 ph clk rcosc_buf
+xff clk 0 0 0 logic logic q sky130_fd_sc_hd__dfxtp_1
+cwire clk 0 20f
+cwvc vc 0 8f
+cwcin cin 0 2f
+cwph ph 0 5f
+cwphb phb 0 5f
+cwvtg vtg 0 6f
+cwirc irc 0 4f
+cwirr irr 0 4f
+cwicmp icmp 0 4f
 
-XC vddc 0 cin icmp ph phb rcosc_comp
+* vc is held for the threshold sweeps and let go for the transient
+.param rhold=1 vstart=0.85
+vhold hold 0 {vstart}
+rhold hold vc {rhold}
 
-* switch gates, wire and the output buffer
-Cph ph 0 11f
-Cphb phb 0 11f
-XBP clk ph vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBN clk ph 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cclk clk 0 20f
+* preset state for the transient, as in the osc bench
+.nodeset v(xbias.vp)={vdd-0.45} v(xbias.vn)=0.59 v(xbias.vq)={vdd-0.45} v(xbias.vc)=0.59
+.ic v(vc)={vstart}
 
 .control
 set num_threads=1
-save v(cin) v(ph) v(phb) v(vddc) i(vm1) i(vmr) i(vicmp) v(g) v(xc.x) v(xc.a) v(xc.b) v(xc.z)
-dc Vg 0.4 1.2 2m
+option method=gear
+save v(vc) v(ph) v(cin) v(vddc) i(vm1) i(vmr) i(vicmp)
+
+* static thresholds from the first zero of the excess current in each direction
+dc vhold 0.5 1.3 2m
 let excess = i(vmr) - i(vm1)
-meas dc vg_trip when excess=0 cross=last
-alterparam vtrip=$&vg_trip
+meas dc vrh when excess=0 fall=1
+meas dc cin_trip find v(cin) when excess=0 fall=1
+set vrh = $&vrh
+set cin_trip = $&cin_trip
+dc vhold 1.3 0.5 -2m
+let excess = i(vmr) - i(vm1)
+meas dc vrl when excess=0 rise=1
+set vrl = $&vrl
+let mid = ($vrh + $vrl)/2
+alterparam rhold=1e13
+alterparam vstart=$&mid
 reset
-tran 10p 300n
-let excess = i(vmr) - i(vm1)
-let half = 0.5*v(vddc)
-meas tran t_up when excess=0 fall=1
-meas tran t_down when excess=0 rise=1
-meas tran ph_fall when v(ph)=half fall=1
-meas tran ph_rise when v(ph)=half rise=1
-let tph_ns = (ph_fall - t_up)*1e9
-let tpl_ns = (ph_rise - t_down)*1e9
-meas tran idd avg i(vicmp) from=10n to=300n
+
+tran 20p 1.2u
+let halfv = 0.5*mean(v(vddc))
+set half = $&halfv
+
+* every whole period after the first two, so that chatter or a drifting period shows in the spread
+meas tran t_first when v(ph)=$half rise=3
+meas tran t_last when v(ph)=$half rise=7
+let period = (t_last - t_first)/4
+let freq_mhz = 1e-6/period
+let shortest = period
+let longest = period
+let k = 3
+while k < 7
+  let next = k + 1
+  meas tran edge_a when v(ph)=$half rise=$&k
+  meas tran edge_b when v(ph)=$half rise=$&next
+  let span = edge_b - edge_a
+  if span < shortest
+    let shortest = span
+  end
+  if span > longest
+    let longest = span
+  end
+  let k = k + 1
+end
+let period_spread_ns = (longest - shortest)*1e9
+
+* delays from the threshold crossing of vc to the next edge of ph, over the same periods
+let tph_sum = 0
+let tpl_sum = 0
+let k = 3
+while k < 7
+  meas tran vc_up when v(vc)=$vrh rise=$&k
+  set vc_up = $&vc_up
+  meas tran ph_fall when v(ph)=$half fall=1 from=$vc_up
+  meas tran vc_down when v(vc)=$vrl fall=$&k
+  set vc_down = $&vc_down
+  meas tran ph_rise when v(ph)=$half rise=1 from=$vc_down
+  let tph_sum = tph_sum + ph_fall - vc_up
+  let tpl_sum = tpl_sum + ph_rise - vc_down
+  let k = k + 1
+end
+let tph_ns = tph_sum/4*1e9
+let tpl_ns = tpl_sum/4*1e9
+let share_pct = 200*(tph_ns + tpl_ns)*1e-9/period
+
+* cin against its level at the static trip
+meas tran idd avg i(vicmp) from=$&t_first to=$&t_last
 let idd_ua = idd*1e6
-meas tran cin_max max v(cin) from=10n to=300n
-meas tran cin_min min v(cin) from=10n to=300n
+meas tran cin_max max v(cin) from=$&t_first to=$&t_last
+meas tran cin_min min v(cin) from=$&t_first to=$&t_last
 let cin_swing_mv = (cin_max - cin_min)*1e3
+let cin_below_mv = ($cin_trip - cin_min)*1e3
+let cin_above_mv = (cin_max - $cin_trip)*1e3
+let swing_mv = ($vrh - $vrl)*1e3
 echo "tph_ns = $&tph_ns"
 echo "tpl_ns = $&tpl_ns"
 echo "idd_ua = $&idd_ua"
 echo "cin_swing_mv = $&cin_swing_mv"
+echo "cin_below_mv = $&cin_below_mv"
+echo "cin_above_mv = $&cin_above_mv"
+echo "freq_mhz = $&freq_mhz"
+echo "period_spread_ns = $&period_spread_ns"
+echo "share_pct = $&share_pct"
+echo "vc_swing_mv = $&swing_mv"
 .endc
 .end

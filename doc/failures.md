@@ -9,3 +9,15 @@ Each failure met while the design was built, with its cause and its fix. Figures
 **Ammeter currents ring in a slow transient.** With trapezoidal integration and 50 ns steps, the current through the zero-volt ammeters of the bias bench settled 19% low at tt while every node voltage and every device current matched the operating point. The error changed with the step size, so it was integration ringing and not a circuit state. The bias bench and the sizing script's settle run use gear integration.
 
 **Settle measure with the wrong sign.** The bias sizing script searched for the 90% point of a current it expected to be negative, so the measure never crossed and ngspice stopped. The sign follows the ammeter's direction now.
+
+## Core loop
+
+**Period set by the time step.** The whole circuit at tt gave 109 ns periods with trapezoidal steps of 0.1 ns, bursts of 15 to 190 ns with 0.05 ns, and 48, 171 and 108.5 ns with gear steps of 0.1, 0.05 and 0.025 ns (osc bench at tt, by hand). Ammeters on every pin of the p-well showed the cause: the current of XDW, the kit's p-well to deep n-well diode, jumped between 0 and +-3.815 uA from one step to the next, which is 2^-18 A, a round-off residue and not a junction current. The kit's pw2nd diode does the same (+-7.6 uA on a slow ramp). XDW was removed and the junction, about 28 fF from an AC run, is left to extraction. The loop then gave 137.9 ns at 0.1 and 0.05 ns gear steps and with trapezoidal steps alike.
+
+**Kick at the lower trip.** When PH rises at the lower trip, the p-well of M1 falls from V_S to VSS and the dummy plate is charged from V_S. Both draw charge from the source node, so I_1 jumps by several microamps, CIN falls about 0.4 V and the comparator can flip back. Without a cancel the periods alternated between 70 and 86 ns, the same in gear and trapezoidal runs. A gate on PH with its source and drain on V_S (XKC in rcosc_gm, nfet_01v8 W 0.84 um, L 0.5 um) returns that charge, and the periods are clean.
+
+**Well switches conducting together.** PH and PHB cross near mid-supply, where both switches of a pair conduct for a moment and short V_S to VSS. V_S fell from 0.24 to 0.055 V and CIN from 1.2 to 0.5 V, so at -40 C the comparator flipped back at every lower trip (76 periods of about 8 ns) and at 85 C the loop broke into 70 and 64 ns periods after six periods (core_loop bench at tt, -40 and 85 C). Two NOR gates now make break-before-make gates PHN and PHBN for the well and dummy-plate switches, and both temperatures give clean periods of 136.9 and 134.3 ns.
+
+**Trim bits not binary.** The head resistance of each res_high_po segment (about 160 Ohm) and the resistance of its switch were left out of the segment lengths, so the bit weights came out 1 : 2.11 : 4.34 : 8.81. The lengths are now solved from a fit of the measured chain (1 : 2 : 4 : 7.99), with R at codes 0, 16 and 31 kept.
+
+**Charge per trip hidden by the tolerances.** One femtocoulomb is 0.4 mV on VC, inside ngspice's default tolerances, so the charge per trip scattered by +-1 fC between runs of core_inject. The bench now runs with tighter tolerances and takes VC before and after each trip from least-squares line fits over 20 ns.
