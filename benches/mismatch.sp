@@ -19,6 +19,7 @@ cwire clk 0 20f
 
 * preset state: bias nodes near their settled values, then vc
 .nodeset v(xdut.xbias.vp)={vdd-0.45} v(xdut.xbias.vn)=0.59 v(xdut.xbias.vq)={vdd-0.45} v(xdut.xbias.vc)=0.59
++ v(xdut.xbias.vnc)=0.8 v(xdut.xbias.vpc)={vdd-0.8}
 .ic v(xdut.vc)=0.85
 .control
 set num_threads=1

@@ -31,6 +31,7 @@ cfwire fclk 0 20f
 
 * preset state of the fixed copy: bias nodes near their settled values, then vc
 .nodeset v(xfix.xbias.vp)={vdd-0.45} v(xfix.xbias.vn)=0.59 v(xfix.xbias.vq)={vdd-0.45} v(xfix.xbias.vc)=0.59
++ v(xfix.xbias.vnc)=0.8 v(xfix.xbias.vpc)={vdd-0.8}
 .ic v(xfix.vc)=0.85
 .control
 set num_threads=1

@@ -1,118 +1,155 @@
 .subckt rcosc_bias vdd vss irc irr icmp vtg
 
 * beta multiplier
-xpd1 vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.95 l=2 ad=0.8555 as=0.8555 pd=6.48 ps=6.48 $ pmos unit, gm/id 16 at 2 nmos units
-xpd2 vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.95 l=2 ad=0.8555 as=0.8555 pd=6.48 ps=6.48 $ pmos unit, gm/id 16 at 2 nmos units
-xpd3 vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.95 l=2 ad=0.8555 as=0.8555 pd=6.48 ps=6.48 $ pmos unit, gm/id 16 at 2 nmos units
-xpd4 vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.95 l=2 ad=0.8555 as=0.8555 pd=6.48 ps=6.48 $ pmos unit, gm/id 16 at 2 nmos units
-xpm1 vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.95 l=2 ad=0.8555 as=0.8555 pd=6.48 ps=6.48 $ pmos unit, mirrors the k side
-xpm2 vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.95 l=2 ad=0.8555 as=0.8555 pd=6.48 ps=6.48 $ pmos unit, mirrors the k side
-xpm3 vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.95 l=2 ad=0.8555 as=0.8555 pd=6.48 ps=6.48 $ pmos unit, mirrors the k side
-xpm4 vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.95 l=2 ad=0.8555 as=0.8555 pd=6.48 ps=6.48 $ pmos unit, mirrors the k side
-xnd1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, gm/id 20, long for matching
-xnd2 vn vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, gm/id 20, long for matching
-xnd3 vn vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, gm/id 20, long for matching
-xnd4 vn vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, gm/id 20, long for matching
-xnd5 vn vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, gm/id 20, long for matching
-xnd6 vn vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, gm/id 20, long for matching
-xnd7 vn vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, gm/id 20, long for matching
-xnd8 vn vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, gm/id 20, long for matching
-xnk1 vp vn nb vss sky130_fd_pr__nfet_01v8 w=5.2 l=4 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ k = 4, one diode's width each
-xnk2 vp vn nb vss sky130_fd_pr__nfet_01v8 w=5.2 l=4 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ k = 4, one diode's width each
-xnk3 vp vn nb vss sky130_fd_pr__nfet_01v8 w=5.2 l=4 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ k = 4, one diode's width each
-xnk4 vp vn nb vss sky130_fd_pr__nfet_01v8 w=5.2 l=4 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ k = 4, one diode's width each
-xrb1 nb rb1 vss sky130_fd_pr__res_high_po w=0.35 l=61.23 $ r_b sets the ptat current
-xrb2 rb1 vss vss sky130_fd_pr__res_high_po w=0.35 l=61.23 $ r_b sets the ptat current
+* every mirror is cascoded and each diode takes its gate from its cascode's drain, so no unit's drain follows vdd
+xpd1 dp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ pmos unit, gm/id 16 at 2 nmos units
+xpd2 dp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ pmos unit, gm/id 16 at 2 nmos units
+xpd3 dp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ pmos unit, gm/id 16 at 2 nmos units
+xpd4 dp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ pmos unit, gm/id 16 at 2 nmos units
+xpcd vp vpc dp vdd sky130_fd_pr__pfet_01v8_lvt w=12.75 l=4 ad=3.697 as=3.697 pd=26.08 ps=26.08 $ pmos cascode, gm/id 14
+xpm1 dm vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ pmos unit, mirrors the k side
+xpm2 dm vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ pmos unit, mirrors the k side
+xpm3 dm vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ pmos unit, mirrors the k side
+xpm4 dm vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ pmos unit, mirrors the k side
+xpcm vn vpc dm vdd sky130_fd_pr__pfet_01v8_lvt w=12.75 l=4 ad=3.697 as=3.697 pd=26.08 ps=26.08 $ pmos cascode, as the diode's
+xnd1 dn vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, gm/id 20, long for matching
+xnd2 dn vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, gm/id 20, long for matching
+xnd3 dn vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, gm/id 20, long for matching
+xnd4 dn vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, gm/id 20, long for matching
+xnd5 dn vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, gm/id 20, long for matching
+xnd6 dn vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, gm/id 20, long for matching
+xnd7 dn vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, gm/id 20, long for matching
+xnd8 dn vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, gm/id 20, long for matching
+xncd vn vnc dn vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, gm/id 20
+xnk1 dk vn nb vss sky130_fd_pr__nfet_01v8 w=5.2 l=4 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ k = 16, one diode's width each
+xnk2 dk vn nb vss sky130_fd_pr__nfet_01v8 w=5.2 l=4 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ k = 16, one diode's width each
+xnk3 dk vn nb vss sky130_fd_pr__nfet_01v8 w=5.2 l=4 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ k = 16, one diode's width each
+xnk4 dk vn nb vss sky130_fd_pr__nfet_01v8 w=5.2 l=4 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ k = 16, one diode's width each
+xnk5 dk vn nb vss sky130_fd_pr__nfet_01v8 w=5.2 l=4 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ k = 16, one diode's width each
+xnk6 dk vn nb vss sky130_fd_pr__nfet_01v8 w=5.2 l=4 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ k = 16, one diode's width each
+xnk7 dk vn nb vss sky130_fd_pr__nfet_01v8 w=5.2 l=4 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ k = 16, one diode's width each
+xnk8 dk vn nb vss sky130_fd_pr__nfet_01v8 w=5.2 l=4 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ k = 16, one diode's width each
+xnk9 dk vn nb vss sky130_fd_pr__nfet_01v8 w=5.2 l=4 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ k = 16, one diode's width each
+xnk10 dk vn nb vss sky130_fd_pr__nfet_01v8 w=5.2 l=4 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ k = 16, one diode's width each
+xnk11 dk vn nb vss sky130_fd_pr__nfet_01v8 w=5.2 l=4 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ k = 16, one diode's width each
+xnk12 dk vn nb vss sky130_fd_pr__nfet_01v8 w=5.2 l=4 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ k = 16, one diode's width each
+xnk13 dk vn nb vss sky130_fd_pr__nfet_01v8 w=5.2 l=4 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ k = 16, one diode's width each
+xnk14 dk vn nb vss sky130_fd_pr__nfet_01v8 w=5.2 l=4 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ k = 16, one diode's width each
+xnk15 dk vn nb vss sky130_fd_pr__nfet_01v8 w=5.2 l=4 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ k = 16, one diode's width each
+xnk16 dk vn nb vss sky130_fd_pr__nfet_01v8 w=5.2 l=4 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ k = 16, one diode's width each
+xnck vp vnc dk vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, as the diode's
+xrb1 nb rb1 vss sky130_fd_pr__res_high_po w=0.35 l=86.18 $ r_b sets the ptat current
+xrb2 rb1 vss vss sky130_fd_pr__res_high_po w=0.35 l=86.18 $ r_b sets the ptat current
+
+* cascode gates
+* the feed of vnc stays uncascoded, so that pulling vp low starts the gates with the core
+xba1 vnc vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ ptat feed of the gate diodes
+xba2 vnc vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ ptat feed of the gate diodes
+xbn1 vnc vnc bn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gm/id 12 at l = 4, leaves each nmos unit about 0.25 V
+xbn2 bn1 vnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ in series for a longer gate
+xbs1 vpc vnc bs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copies the gate diode current
+xbs2 bs1 vnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ in series for a longer gate
+xbp vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.45 l=4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ gm/id 6, leaves each pmos unit about 0.2 V
 
 * ctat generator, fed from the multiplier
-xpf1 cb vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.95 l=2 ad=0.8555 as=0.8555 pd=6.48 ps=6.48 $ ptat feed of the sense device
-xpf2 cb vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.95 l=2 ad=0.8555 as=0.8555 pd=6.48 ps=6.48 $ ptat feed of the sense device
-xns cb ca vss vss sky130_fd_pr__nfet_01v8_lvt w=2.65 l=4 ad=0.7685 as=0.7685 pd=5.88 ps=5.88 $ weak inversion for a steep ctat v_gs
+xpf1 df vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ ptat feed of the sense device
+xpf2 df vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ ptat feed of the sense device
+xpfc cb vpc df vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=4 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ feed cascode, same density
+xns cb ca vss vss sky130_fd_pr__nfet_01v8_lvt w=1.45 l=4 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 $ weak inversion for a steep ctat v_gs
 xnf vq cb ca vss sky130_fd_pr__nfet_01v8_lvt w=2.65 l=2 ad=0.7685 as=0.7685 pd=5.88 ps=5.88 $ follower, weak inversion keeps cb low
-xrc1 ca rc1 vss sky130_fd_pr__res_high_po w=0.35 l=94.82 $ v_gs over r_c sets the ctat current
-xrc2 rc1 rc2 vss sky130_fd_pr__res_high_po w=0.35 l=94.82 $ v_gs over r_c sets the ctat current
-xrc3 rc2 rc3 vss sky130_fd_pr__res_high_po w=0.35 l=94.82 $ v_gs over r_c sets the ctat current
-xrc4 rc3 rc4 vss sky130_fd_pr__res_high_po w=0.35 l=94.82 $ v_gs over r_c sets the ctat current
-xrc5 rc4 rc5 vss sky130_fd_pr__res_high_po w=0.35 l=94.82 $ v_gs over r_c sets the ctat current
-xrc6 rc5 rc6 vss sky130_fd_pr__res_high_po w=0.35 l=94.82 $ v_gs over r_c sets the ctat current
-xrc7 rc6 rc7 vss sky130_fd_pr__res_high_po w=0.35 l=94.82 $ v_gs over r_c sets the ctat current
-xrc8 rc7 rc8 vss sky130_fd_pr__res_high_po w=0.35 l=94.82 $ v_gs over r_c sets the ctat current
-xrc9 rc8 vss vss sky130_fd_pr__res_high_po w=0.35 l=94.82 $ v_gs over r_c sets the ctat current
-xcc vss cb vss vss sky130_fd_pr__nfet_01v8 w=6.2 l=3 ad=1.798 as=1.798 pd=12.98 ps=12.98 $ gate cap, keeps the local loop a third below the follower pole
-xqd1 vq vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.95 l=2 ad=0.8555 as=0.8555 pd=6.48 ps=6.48 $ pmos unit, ctat diode
-xqd2 vq vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.95 l=2 ad=0.8555 as=0.8555 pd=6.48 ps=6.48 $ pmos unit, ctat diode
-xqd3 vq vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.95 l=2 ad=0.8555 as=0.8555 pd=6.48 ps=6.48 $ pmos unit, ctat diode
-xqd4 vq vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.95 l=2 ad=0.8555 as=0.8555 pd=6.48 ps=6.48 $ pmos unit, ctat diode
-xqm1 vc vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.95 l=2 ad=0.8555 as=0.8555 pd=6.48 ps=6.48 $ pmos unit, ctat mirror
-xqm2 vc vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.95 l=2 ad=0.8555 as=0.8555 pd=6.48 ps=6.48 $ pmos unit, ctat mirror
-xqm3 vc vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.95 l=2 ad=0.8555 as=0.8555 pd=6.48 ps=6.48 $ pmos unit, ctat mirror
-xqm4 vc vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.95 l=2 ad=0.8555 as=0.8555 pd=6.48 ps=6.48 $ pmos unit, ctat mirror
-xcd1 vc vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, ctat diode
-xcd2 vc vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, ctat diode
-xcd3 vc vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, ctat diode
-xcd4 vc vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, ctat diode
-xcd5 vc vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, ctat diode
-xcd6 vc vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, ctat diode
-xcd7 vc vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, ctat diode
-xcd8 vc vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, ctat diode
+xrc1 ca rc1 vss sky130_fd_pr__res_high_po w=0.35 l=89.38 $ v_gs over r_c sets the ctat current
+xrc2 rc1 rc2 vss sky130_fd_pr__res_high_po w=0.35 l=89.38 $ v_gs over r_c sets the ctat current
+xrc3 rc2 rc3 vss sky130_fd_pr__res_high_po w=0.35 l=89.38 $ v_gs over r_c sets the ctat current
+xrc4 rc3 rc4 vss sky130_fd_pr__res_high_po w=0.35 l=89.38 $ v_gs over r_c sets the ctat current
+xrc5 rc4 rc5 vss sky130_fd_pr__res_high_po w=0.35 l=89.38 $ v_gs over r_c sets the ctat current
+xrc6 rc5 rc6 vss sky130_fd_pr__res_high_po w=0.35 l=89.38 $ v_gs over r_c sets the ctat current
+xrc7 rc6 rc7 vss sky130_fd_pr__res_high_po w=0.35 l=89.38 $ v_gs over r_c sets the ctat current
+xrc8 rc7 rc8 vss sky130_fd_pr__res_high_po w=0.35 l=89.38 $ v_gs over r_c sets the ctat current
+xrc9 rc8 vss vss sky130_fd_pr__res_high_po w=0.35 l=89.38 $ v_gs over r_c sets the ctat current
+xcc vss cb vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=3 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ gate cap, keeps the local loop a third below the follower pole
+xqd1 dq vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ pmos unit, ctat diode
+xqd2 dq vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ pmos unit, ctat diode
+xqd3 dq vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ pmos unit, ctat diode
+xqd4 dq vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ pmos unit, ctat diode
+xqcd vq vpc dq vdd sky130_fd_pr__pfet_01v8_lvt w=12.75 l=4 ad=3.697 as=3.697 pd=26.08 ps=26.08 $ pmos cascode
+xqm1 dv vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ pmos unit, ctat mirror
+xqm2 dv vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ pmos unit, ctat mirror
+xqm3 dv vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ pmos unit, ctat mirror
+xqm4 dv vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ pmos unit, ctat mirror
+xqcm vc vpc dv vdd sky130_fd_pr__pfet_01v8_lvt w=12.75 l=4 ad=3.697 as=3.697 pd=26.08 ps=26.08 $ pmos cascode
+xcd1 dc vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, ctat diode
+xcd2 dc vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, ctat diode
+xcd3 dc vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, ctat diode
+xcd4 dc vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, ctat diode
+xcd5 dc vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, ctat diode
+xcd6 dc vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, ctat diode
+xcd7 dc vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, ctat diode
+xcd8 dc vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, ctat diode
+xccd vc vnc dc vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode
 
 * irc sink, 10 ptat and 6 ctat units
-xircp1 irc vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xircp2 irc vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xircp3 irc vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xircp4 irc vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xircp5 irc vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xircp6 irc vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xircp7 irc vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xircp8 irc vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xircp9 irc vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xircp10 irc vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xircc1 irc vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xircc2 irc vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xircc3 irc vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xircc4 irc vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xircc5 irc vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xircc6 irc vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xircp1 ircd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xircp2 ircd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xircp3 ircd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xircp4 ircd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xircp5 ircd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xircp6 ircd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xircp7 ircd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xircp8 ircd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xircp9 ircd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xircp10 ircd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xircc1 ircd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xircc2 ircd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xircc3 ircd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xircc4 ircd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xircc5 ircd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xircc6 ircd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xirck1 irc vnc ircd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 8 units each
+xirck2 irc vnc ircd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 8 units each
 
 * irr sink, 9 ptat and 7 ctat units
-xirrp1 irr vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirrp2 irr vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirrp3 irr vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirrp4 irr vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirrp5 irr vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirrp6 irr vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirrp7 irr vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirrp8 irr vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirrp9 irr vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirrc1 irr vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirrc2 irr vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirrc3 irr vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirrc4 irr vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirrc5 irr vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirrc6 irr vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirrc7 irr vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xirrp1 irrd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xirrp2 irrd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xirrp3 irrd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xirrp4 irrd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xirrp5 irrd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xirrp6 irrd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xirrp7 irrd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xirrp8 irrd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xirrp9 irrd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xirrc1 irrd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xirrc2 irrd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xirrc3 irrd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xirrc4 irrd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xirrc5 irrd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xirrc6 irrd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xirrc7 irrd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xirrk1 irr vnc irrd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 8 units each
+xirrk2 irr vnc irrd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 8 units each
 
 * icmp sink, 5 ptat and 11 ctat units
-xicmpp1 icmp vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xicmpp2 icmp vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xicmpp3 icmp vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xicmpp4 icmp vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xicmpp5 icmp vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xicmpc1 icmp vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xicmpc2 icmp vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xicmpc3 icmp vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xicmpc4 icmp vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xicmpc5 icmp vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xicmpc6 icmp vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xicmpc7 icmp vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xicmpc8 icmp vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xicmpc9 icmp vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xicmpc10 icmp vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xicmpc11 icmp vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xicmpp1 icmpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xicmpp2 icmpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xicmpp3 icmpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xicmpp4 icmpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xicmpp5 icmpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xicmpc1 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xicmpc2 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xicmpc3 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xicmpc4 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xicmpc5 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xicmpc6 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xicmpc7 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xicmpc8 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xicmpc9 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xicmpc10 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xicmpc11 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xicmpk1 icmp vnc icmpd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 8 units each
+xicmpk2 icmp vnc icmpd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 8 units each
 
 * gate drive level
-xpt1 vtg vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.95 l=2 ad=0.8555 as=0.8555 pd=6.48 ps=6.48 $ ptat feed of the stack
-xpt2 vtg vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.95 l=2 ad=0.8555 as=0.8555 pd=6.48 ps=6.48 $ ptat feed of the stack
+xpt1 vtg vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ ptat feed of the stack
+xpt2 vtg vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ ptat feed of the stack
 xtu vtg vtg tm vss sky130_fd_pr__nfet_01v8_lvt w=1.35 l=2 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 $ lvt diode, gm/id 20
 xtl tm tm vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ diode, gm/id 20
 

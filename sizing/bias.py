@@ -25,16 +25,23 @@ PTAT_UNITS = {"IRR": 9, "IRC": 10, "ICMP": 5}
 OUTPUTS = ("IRC", "IRR", "ICMP")
 
 CORE_UNITS = 8            # nmos units in the ptat diode, and in the ctat diode
-CORE_RATIO = 4            # beta multiplier device ratio K
+CORE_RATIO = 16           # beta multiplier device ratio K
 PMOS_UNIT_SHARE = 2       # nmos unit currents carried by one pmos unit
 PULLUP_STACK = 6          # series pull-up devices of the start-up
 PULLDOWN_UNITS = 4        # nmos unit widths in the start-up pull-down
-FEED_UNITS = 2            # pmos units feeding the ctat generator and the vtg stack
+FEED_UNITS = 2            # pmos units feeding the ctat generator, the vtg stack and the cascode gates
+CASCODE_SHARE = 8         # nmos unit currents carried by one cascode device
 
 UNIT_GM_ID = 20
 PMOS_GM_ID = 16
 CTAT_GM_ID = 20
+SENSE_GM_ID = 17.5        # sense device, sets the ctat slope
 STACK_GM_ID = 20
+CASCODE_GM_ID = 20
+PMOS_CASCODE_GM_ID = 14
+NMOS_BIAS_GM_ID = 12      # cascode gate diodes, strong enough to leave each unit about 0.25 V
+BIAS_STACK = 2            # nmos gate diode devices in series
+PMOS_BIAS_GM_ID = 6
 MIN_WIDTH = 0.42
 LOAD = "sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58"
 
@@ -85,7 +92,7 @@ def segments_for(ohms):
 
 def size(rb_ohms=None, rc_ohms=None):
     """Device sizes from the gm/ID tables at tt, 27 C; resistor values may be overridden."""
-    unit_length, pmos_length, ctat_length, stack_length = 4.0, 2.0, 4.0, 2.0
+    unit_length, pmos_length, ctat_length, stack_length = 4.0, 4.0, 4.0, 2.0
     core_current = CORE_UNITS * UNIT_CURRENT
     pmos_current = PMOS_UNIT_SHARE * UNIT_CURRENT
     feed_current = FEED_UNITS * pmos_current
@@ -105,7 +112,7 @@ def size(rb_ohms=None, rc_ohms=None):
 
     # ctat generator: sense device at the ptat feed current, follower at the ctat current
     sizes["sense"] = ("nfet_01v8_lvt", ctat_length,
-                      width_for("nfet_01v8_lvt", ctat_length, CTAT_GM_ID, feed_current))
+                      width_for("nfet_01v8_lvt", ctat_length, SENSE_GM_ID, feed_current))
     sizes["follower"] = ("nfet_01v8_lvt", 2.0,
                          width_for("nfet_01v8_lvt", 2.0, CTAT_GM_ID, core_current))
     vgs_sense = vgs_at("nfet_01v8_lvt", ctat_length, sizes["sense"][2], feed_current)
@@ -131,6 +138,19 @@ def size(rb_ohms=None, rc_ohms=None):
     sizes["pullup"] = ("pfet_01v8", 15.0, MIN_WIDTH)
     sizes["injector"] = ("nfet_01v8", 0.5, MIN_WIDTH)
     sizes["pulldown"] = ("nfet_01v8", unit_length, round(PULLDOWN_UNITS * unit_width, 2))
+
+    # cascodes: the gate diode's v_gs above the cascode's sets the drain voltage of the units below
+    cascode_current = CASCODE_SHARE * UNIT_CURRENT
+    cascode_length, bias_length = 4.0, 4.0
+    sizes["ncascode"] = ("nfet_01v8_lvt", cascode_length,
+                         width_for("nfet_01v8_lvt", cascode_length, CASCODE_GM_ID, cascode_current))
+    sizes["pcascode"] = ("pfet_01v8_lvt", cascode_length,
+                         width_for("pfet_01v8_lvt", cascode_length, PMOS_CASCODE_GM_ID, cascode_current))
+    sizes["feed_cascode"] = ("pfet_01v8_lvt", cascode_length,
+                             width_for("pfet_01v8_lvt", cascode_length, PMOS_CASCODE_GM_ID, feed_current))
+    sizes["nbias"] = ("nfet_01v8", bias_length, width_for("nfet_01v8", bias_length, NMOS_BIAS_GM_ID, feed_current))
+    sizes["pbias"] = ("pfet_01v8_lvt", bias_length,
+                      width_for("pfet_01v8_lvt", bias_length, PMOS_BIAS_GM_ID, feed_current))
 
     rb = rb_ohms or rb_estimate
     rc = rc_ohms or rc_estimate
@@ -158,40 +178,70 @@ def resistor_chain(prefix, top, bottom, ohms, segments, reason):
 def netlist(sizes):
     unit = sizes["unit"]
     pmos = sizes["pmos"]
-    lines = [".subckt rcosc_bias vdd vss irc irr icmp vtg", "", "* beta multiplier"]
+    ncascode, pcascode = sizes["ncascode"], sizes["pcascode"]
+    lines = [".subckt rcosc_bias vdd vss irc irr icmp vtg", "", "* beta multiplier",
+             "* every mirror is cascoded and each diode takes its gate from its cascode's drain, "
+             "so no unit's drain follows vdd"]
     for index in range(1, CORE_UNITS // PMOS_UNIT_SHARE + 1):
-        lines.append(fet(f"pd{index}", "vp", "vp", "vdd", "vdd", *pmos, "pmos unit, gm/id 16 at 2 nmos units"))
+        lines.append(fet(f"pd{index}", "dp", "vp", "vdd", "vdd", *pmos, "pmos unit, gm/id 16 at 2 nmos units"))
+    lines.append(fet("pcd", "vp", "vpc", "dp", "vdd", *pcascode, f"pmos cascode, gm/id {PMOS_CASCODE_GM_ID}"))
     for index in range(1, CORE_UNITS // PMOS_UNIT_SHARE + 1):
-        lines.append(fet(f"pm{index}", "vn", "vp", "vdd", "vdd", *pmos, "pmos unit, mirrors the k side"))
+        lines.append(fet(f"pm{index}", "dm", "vp", "vdd", "vdd", *pmos, "pmos unit, mirrors the k side"))
+    lines.append(fet("pcm", "vn", "vpc", "dm", "vdd", *pcascode, "pmos cascode, as the diode's"))
     for index in range(1, CORE_UNITS + 1):
-        lines.append(fet(f"nd{index}", "vn", "vn", "vss", "vss", *unit, "nmos unit, gm/id 20, long for matching"))
+        lines.append(fet(f"nd{index}", "dn", "vn", "vss", "vss", *unit, "nmos unit, gm/id 20, long for matching"))
+    lines.append(fet("ncd", "vn", "vnc", "dn", "vss", *ncascode, f"nmos cascode, gm/id {CASCODE_GM_ID}"))
     for index in range(1, CORE_RATIO + 1):
-        lines.append(fet(f"nk{index}", "vp", "vn", "nb", "vss", *sizes["ratio"], "k = 4, one diode's width each"))
+        lines.append(fet(f"nk{index}", "dk", "vn", "nb", "vss", *sizes["ratio"],
+                         f"k = {CORE_RATIO}, one diode's width each"))
+    lines.append(fet("nck", "vp", "vnc", "dk", "vss", *ncascode, "nmos cascode, as the diode's"))
     lines += resistor_chain("rb", "nb", "vss", *sizes["rb"], "r_b sets the ptat current")
+
+    lines += ["", "* cascode gates",
+              "* the feed of vnc stays uncascoded, so that pulling vp low starts the gates with the core"]
+    for index in range(1, FEED_UNITS + 1):
+        lines.append(fet(f"ba{index}", "vnc", "vp", "vdd", "vdd", *pmos, "ptat feed of the gate diodes"))
+    reasons = {"bn": f"gm/id {NMOS_BIAS_GM_ID} at l = 4, leaves each nmos unit about 0.25 V",
+               "bs": "copies the gate diode current"}
+    for name, top in (("bn", "vnc"), ("bs", "vpc")):
+        for index in range(1, BIAS_STACK + 1):
+            drain = top if index == 1 else f"{name}{index - 1}"
+            source = "vss" if index == BIAS_STACK else f"{name}{index}"
+            reason = reasons[name] if index == 1 else "in series for a longer gate"
+            lines.append(fet(f"{name}{index}", drain, "vnc", source, "vss", *sizes["nbias"], reason))
+    lines.append(fet("bp", "vpc", "vpc", "vdd", "vdd", *sizes["pbias"],
+                     f"gm/id {PMOS_BIAS_GM_ID}, leaves each pmos unit about 0.2 V"))
 
     lines += ["", "* ctat generator, fed from the multiplier"]
     for index in range(1, FEED_UNITS + 1):
-        lines.append(fet(f"pf{index}", "cb", "vp", "vdd", "vdd", *pmos, "ptat feed of the sense device"))
+        lines.append(fet(f"pf{index}", "df", "vp", "vdd", "vdd", *pmos, "ptat feed of the sense device"))
+    lines.append(fet("pfc", "cb", "vpc", "df", "vdd", *sizes["feed_cascode"], "feed cascode, same density"))
     lines.append(fet("ns", "cb", "ca", "vss", "vss", *sizes["sense"], "weak inversion for a steep ctat v_gs"))
     lines.append(fet("nf", "vq", "cb", "ca", "vss", *sizes["follower"], "follower, weak inversion keeps cb low"))
     lines += resistor_chain("rc", "ca", "vss", *sizes["rc"], "v_gs over r_c sets the ctat current")
     lines.append(fet("cc", "vss", "cb", "vss", "vss", *sizes["compensation"],
                      "gate cap, keeps the local loop a third below the follower pole"))
     for index in range(1, CORE_UNITS // PMOS_UNIT_SHARE + 1):
-        lines.append(fet(f"qd{index}", "vq", "vq", "vdd", "vdd", *pmos, "pmos unit, ctat diode"))
+        lines.append(fet(f"qd{index}", "dq", "vq", "vdd", "vdd", *pmos, "pmos unit, ctat diode"))
+    lines.append(fet("qcd", "vq", "vpc", "dq", "vdd", *pcascode, "pmos cascode"))
     for index in range(1, CORE_UNITS // PMOS_UNIT_SHARE + 1):
-        lines.append(fet(f"qm{index}", "vc", "vq", "vdd", "vdd", *pmos, "pmos unit, ctat mirror"))
+        lines.append(fet(f"qm{index}", "dv", "vq", "vdd", "vdd", *pmos, "pmos unit, ctat mirror"))
+    lines.append(fet("qcm", "vc", "vpc", "dv", "vdd", *pcascode, "pmos cascode"))
     for index in range(1, CORE_UNITS + 1):
-        lines.append(fet(f"cd{index}", "vc", "vc", "vss", "vss", *unit, "nmos unit, ctat diode"))
+        lines.append(fet(f"cd{index}", "dc", "vc", "vss", "vss", *unit, "nmos unit, ctat diode"))
+    lines.append(fet("ccd", "vc", "vnc", "dc", "vss", *ncascode, "nmos cascode"))
 
     for port in OUTPUTS:
         name = port.lower()
         ptat = PTAT_UNITS[port]
         lines += ["", f"* {name} sink, {ptat} ptat and {UNITS_PER_OUTPUT - ptat} ctat units"]
         for index in range(1, ptat + 1):
-            lines.append(fet(f"{name}p{index}", name, "vn", "vss", "vss", *unit, "ptat unit"))
+            lines.append(fet(f"{name}p{index}", f"{name}d", "vn", "vss", "vss", *unit, "ptat unit"))
         for index in range(1, UNITS_PER_OUTPUT - ptat + 1):
-            lines.append(fet(f"{name}c{index}", name, "vc", "vss", "vss", *unit, "ctat unit"))
+            lines.append(fet(f"{name}c{index}", f"{name}d", "vc", "vss", "vss", *unit, "ctat unit"))
+        for index in range(1, UNITS_PER_OUTPUT // CASCODE_SHARE + 1):
+            lines.append(fet(f"{name}k{index}", name, "vnc", f"{name}d", "vss", *ncascode,
+                             f"nmos cascode, {CASCODE_SHARE} units each"))
 
     lines += ["", "* gate drive level"]
     for index in range(1, FEED_UNITS + 1):
@@ -283,35 +333,79 @@ def fit(temps, values):
     return linear * 1e6, quadratic * 1e6
 
 
-HEADROOM = {
-    "beta multiplier pmos diode": ("pd1", "pfet_01v8_lvt"),
-    "beta multiplier pmos mirror": ("pm1", "pfet_01v8_lvt"),
-    "beta multiplier nmos diode": ("nd1", "nfet_01v8"),
-    "beta multiplier k side": ("nk1", "nfet_01v8"),
-    "ctat feed": ("pf1", "pfet_01v8_lvt"),
-    "ctat sense": ("ns", "nfet_01v8_lvt"),
-    "ctat follower": ("nf", "nfet_01v8_lvt"),
-    "ctat pmos diode": ("qd1", "pfet_01v8_lvt"),
-    "ctat pmos mirror": ("qm1", "pfet_01v8_lvt"),
-    "ctat nmos diode": ("cd1", "nfet_01v8"),
-    "irc sink": ("ircp1", "nfet_01v8"),
-    "irr sink": ("irrp1", "nfet_01v8"),
-    "icmp sink": ("icmpp1", "nfet_01v8"),
-    "vtg feed": ("pt1", "pfet_01v8_lvt"),
-    "vtg upper diode": ("tu", "nfet_01v8_lvt"),
-    "vtg lower diode": ("tl", "nfet_01v8"),
-}
+SUPPLY_CORNERS = (("tt", 27), ("ss", -40), ("ss", 27), ("ff", 85), ("ff", 27))
+SWEEP = """.control
+set num_threads=1
+dc vsup 1.62 1.98 0.18
+print i(vmirc) i(vmirr) i(vmicmp) v(vtg)
+.endc
+"""
+
+
+def supply(netlist_text):
+    """Output shifts from 1.62 to 1.98 V against the 1.8 V value, and the VTG shift in volts."""
+    jobs = [(deck(SWEEP, process, temp, 1.8, netlist_text), RUNS / f"supply_{process}_{temp}")
+            for process, temp in SUPPLY_CORNERS]
+    rows = []
+    for corner, log in zip(SUPPLY_CORNERS, spice.run_many(jobs, workers=2)):
+        columns = {}
+        for line in log.splitlines():
+            fields = line.split()
+            if len(fields) >= 3 and fields[0].isdigit():
+                columns.setdefault(int(fields[0]), []).extend(float(field) for field in fields[2:])
+        if sorted(columns) != [0, 1, 2] or any(len(values) != 4 for values in columns.values()):
+            raise spice.SpiceError(f"supply sweep at {corner} printed no complete table")
+        low, middle, high = (columns[index] for index in range(3))
+        shifts = {port: 100 * (high[index] - low[index]) / middle[index] for index, port in enumerate(OUTPUTS)}
+        shifts["vtg"] = high[3] - low[3]
+        rows.append((corner, shifts))
+    return rows
+
+
+HEADROOM = (
+    ("beta multiplier pmos diode", "pd1", "pfet_01v8_lvt"),
+    ("  cascode", "pcd", "pfet_01v8_lvt"),
+    ("beta multiplier pmos mirror", "pm1", "pfet_01v8_lvt"),
+    ("  cascode", "pcm", "pfet_01v8_lvt"),
+    ("beta multiplier nmos diode", "nd1", "nfet_01v8"),
+    ("  cascode", "ncd", "nfet_01v8_lvt"),
+    ("beta multiplier k side", "nk1", "nfet_01v8"),
+    ("  cascode", "nck", "nfet_01v8_lvt"),
+    ("cascode gate feed", "ba1", "pfet_01v8_lvt"),
+    ("nmos cascode gate diode", "bn1", "nfet_01v8"),
+    ("pmos cascode gate sink", "bs1", "nfet_01v8"),
+    ("pmos cascode gate diode", "bp", "pfet_01v8_lvt"),
+    ("ctat feed", "pf1", "pfet_01v8_lvt"),
+    ("  cascode", "pfc", "pfet_01v8_lvt"),
+    ("ctat sense", "ns", "nfet_01v8_lvt"),
+    ("ctat follower", "nf", "nfet_01v8_lvt"),
+    ("ctat pmos diode", "qd1", "pfet_01v8_lvt"),
+    ("  cascode", "qcd", "pfet_01v8_lvt"),
+    ("ctat pmos mirror", "qm1", "pfet_01v8_lvt"),
+    ("  cascode", "qcm", "pfet_01v8_lvt"),
+    ("ctat nmos diode", "cd1", "nfet_01v8"),
+    ("  cascode", "ccd", "nfet_01v8_lvt"),
+    ("irc sink", "ircp1", "nfet_01v8"),
+    ("  cascode", "irck1", "nfet_01v8_lvt"),
+    ("irr sink", "irrp1", "nfet_01v8"),
+    ("  cascode", "irrk1", "nfet_01v8_lvt"),
+    ("icmp sink", "icmpp1", "nfet_01v8"),
+    ("  cascode", "icmpk1", "nfet_01v8_lvt"),
+    ("vtg feed", "pt1", "pfet_01v8_lvt"),
+    ("vtg upper diode", "tu", "nfet_01v8_lvt"),
+    ("vtg lower diode", "tl", "nfet_01v8"),
+)
 
 
 def headroom(netlist_text):
     names = []
-    for instance, device in HEADROOM.values():
+    for _, instance, device in HEADROOM:
         for quantity in ("vds", "vdsat", "id"):
             names.append(f"@m.xbias.x{instance}.msky130_fd_pr__{device}[{quantity}]")
     text = ".control\nset num_threads=1\nop\nprint " + " ".join(names) + "\n.endc\n"
     found = printed(spice.run(deck(text, "ss", -40, 1.62, netlist_text), RUNS / "headroom"))
     rows = []
-    for label, (instance, device) in HEADROOM.items():
+    for label, instance, device in HEADROOM:
         base = f"@m.xbias.x{instance}.msky130_fd_pr__{device}"
         vds, vdsat, current = (abs(found[f"{base}[{quantity}]"]) for quantity in ("vds", "vdsat", "id"))
         rows.append((label, vds, vdsat, vds - vdsat, current))
@@ -357,9 +451,14 @@ def report():
                 "sense": FEED_UNITS * PMOS_UNIT_SHARE * UNIT_CURRENT,
                 "follower": CORE_UNITS * UNIT_CURRENT,
                 "stack_low": FEED_UNITS * PMOS_UNIT_SHARE * UNIT_CURRENT,
-                "stack_high": FEED_UNITS * PMOS_UNIT_SHARE * UNIT_CURRENT}
-    for key in ("unit", "pmos", "ratio", "sense", "follower", "stack_low", "stack_high",
-                "compensation", "pullup", "injector"):
+                "stack_high": FEED_UNITS * PMOS_UNIT_SHARE * UNIT_CURRENT,
+                "ncascode": CASCODE_SHARE * UNIT_CURRENT,
+                "pcascode": CASCODE_SHARE * UNIT_CURRENT,
+                "feed_cascode": FEED_UNITS * PMOS_UNIT_SHARE * UNIT_CURRENT,
+                "nbias": FEED_UNITS * PMOS_UNIT_SHARE * UNIT_CURRENT,
+                "pbias": FEED_UNITS * PMOS_UNIT_SHARE * UNIT_CURRENT}
+    for key in ("unit", "pmos", "ratio", "sense", "follower", "stack_low", "stack_high", "ncascode",
+                "pcascode", "feed_cascode", "nbias", "pbias", "compensation", "pullup", "injector"):
         device, length, width = sizes[key]
         if key in currents:
             gm_id = gm_id_at(device, length, width, currents[key])
@@ -402,6 +501,12 @@ def report():
     out.append(f"{'VTG V':7}{'':7}")
     for process in PROCESS_PASSIVES:
         out.append(f"{'VTG':7}{process:7}" + "".join(f"{results[(process, temp)]['vtg']:10.3f}" for temp in TEMPS))
+
+    out += ["", "supply shift of the output currents, 1.62 to 1.98 V, in % of the 1.8 V value"]
+    out.append(f"{'corner':10}" + "".join(f"{port:>9}" for port in OUTPUTS) + f"{'VTG mV':>9}")
+    for (process, temp), shifts in supply(text):
+        out.append(f"{process + ', ' + str(temp) + ' C':10}" + "".join(f"{shifts[port]:9.3f}" for port in OUTPUTS)
+                   + f"{shifts['vtg'] * 1e3:9.1f}")
 
     out += ["", "headroom at ss, -40 C, 1.62 V (V)"]
     out.append(f"{'branch':30}{'vds':>7}{'vdsat':>7}{'margin':>8}{'id uA':>8}")

@@ -40,7 +40,8 @@ def fixture(code, temp, vdd):
               "xff clk 0 0 0 logic logic q sky130_fd_sc_hd__dfxtp_1",
               "cwire clk 0 20f",
               f".nodeset v(xdut.xbias.vp)={vdd - 0.45:.3f} v(xdut.xbias.vn)=0.59"
-              f" v(xdut.xbias.vq)={vdd - 0.45:.3f} v(xdut.xbias.vc)=0.59",
+              f" v(xdut.xbias.vq)={vdd - 0.45:.3f} v(xdut.xbias.vc)=0.59"
+              f" v(xdut.xbias.vnc)=0.8 v(xdut.xbias.vpc)={vdd - 0.8:.3f}",
               ".ic v(xdut.vc)=0.85"]
     return lines
 
@@ -113,7 +114,8 @@ def evaluate(run):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="hand run at a named corner, without signoff")
-    parser.add_argument("--workers", type=int, default=min(8, os.cpu_count() or 1))
+    # signoff runs the three corners side by side, so each takes a third of the cores
+    parser.add_argument("--workers", type=int, default=max(1, (os.cpu_count() or 1) // 3))
     args = parser.parse_args(argv)
     if args.corner:
         sys.path.insert(0, str(ROOT))

@@ -10,6 +10,10 @@ Each failure met while the design was built, with its cause and its fix. Figures
 
 **Settle measure with the wrong sign.** The bias sizing script searched for the 90% point of a current it expected to be negative, so the measure never crossed and ngspice stopped. The sign follows the ammeter's direction now.
 
+**Reference currents followed the supply.** From 1.62 to 1.98 V at ss, -40 C the three outputs rose 10.5 to 12%, which alone moved code 16 by about 8% (bias sizing report and comp_delay bench, by hand). The beta multiplier, the CTAT mirror and the output sinks had no cascodes, so their drains followed VDD through the load diodes. Every mirror and output sink is now cascoded, each diode taking its gate from its cascode's drain, with the cascode gates made inside the block. A first cut with L = 2 um cascodes left 0.26 to 0.36%, because the units sat near the edge of saturation; L = 4 um cascodes and PMOS units and a two-device gate diode, which leaves the NMOS units 0.25 V, bring every output within 0.09% at tt, ss and ff. Cascoding removed the part of the old temperature coefficients that came from channel-length modulation, so K went from 4 to 16 and the sense device to gm/ID 17.5 to restore the PTAT minus CTAT slope of 3584 ppm/K.
+
+**Stacked unit diodes for the cascode gates.** Gates stacked from unit diodes left their feeds uncascoded, because no headroom remains for that at ss, -40 C, 1.62 V, and the shift was still 0.35 to 0.52%. That approach was dropped for the cascode described above.
+
 ## Core loop
 
 **Period set by the time step.** The whole circuit at tt gave 109 ns periods with trapezoidal steps of 0.1 ns, bursts of 15 to 190 ns with 0.05 ns, and 48, 171 and 108.5 ns with gear steps of 0.1, 0.05 and 0.025 ns (osc bench at tt, by hand). Ammeters on every pin of the p-well showed the cause: the current of XDW, the kit's p-well to deep n-well diode, jumped between 0 and +-3.815 uA from one step to the next, which is 2^-18 A, a round-off residue and not a junction current. The kit's pw2nd diode does the same (+-7.6 uA on a slow ramp). XDW was removed and the junction, about 28 fF from an AC run, is left to extraction. The loop then gave 137.9 ns at 0.1 and 0.05 ns gear steps and with trapezoidal steps alike.
