@@ -2,7 +2,8 @@
 xbias VDD VSS irc irr icmp vtg rcosc_bias
 xgm VDD VSS vc cin ph phb vtg TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rcosc_gm
 xramp VDD VSS irc irr vc cin ph phb rcosc_ramp
-xcomp VDD VSS cin icmp ph phb rcosc_comp
+xcomp VDD VSS cin icmp phr phbr rcosc_comp
+xblank VDD VSS phr ph phb rcosc_blank
 xbuf VDD VSS ph CLK rcosc_buf
 
 * integrating capacitor, top plate on vc
@@ -13,6 +14,7 @@ cwvc vc VSS 8f
 cwcin cin VSS 2f
 cwph ph VSS 5f
 cwphb phb VSS 5f
+cwphr phr VSS 2f
 cwvtg vtg VSS 6f
 cwirc irc VSS 4f
 cwirr irr VSS 4f

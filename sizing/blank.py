@@ -1,0 +1,112 @@
+"""Blank time of rcosc_blank from ngspice runs, and the delay resistor that sets it.
+
+    python3 -m sizing.blank            the blank-time table and the chosen length
+    python3 -m sizing.blank --write    also writes the length into netlist/rcosc_blank.spice
+"""
+import argparse
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from sizing import spice
+
+NETLIST = spice.ROOT / "netlist" / "rcosc_blank.spice"
+RUNS = spice.BUILD / "blank" / "sizing"
+
+LENGTHS = (300.0, 400.0, 500.0, 600.0, 800.0)
+POINTS = (("tt", 27, 1.8), ("ss", -40, 1.62), ("ss", -40, 1.98), ("ff", 85, 1.98), ("ff", 85, 1.62))
+PASSIVES = {"tt": "nom", "ss": "high", "ff": "low"}
+
+# the kick of the well switches flips the raw decision back about 3 ns after a trip, for under 1 ns
+# (osc bench at ss, 27 C, code 0 with phr saved); the blank must outlast it with margin, and must end
+# well inside the shortest half period (about 48 ns)
+BLANK_MIN_NS = 6.0
+BLANK_MAX_NS = 20.0
+
+
+def with_length(text, length):
+    return re.sub(r"(XDR DA DB VSS sky130_fd_pr__res_high_po w=0.35 l=)\S+", rf"\g<1>{length:g}", text)
+
+
+def deck(process, temp, vdd, length):
+    lines = ["rcosc_blank blank time", spice.header(process, PASSIVES[process], temp, vdd),
+             with_length(NETLIST.read_text(), length),
+             "vsup vdd 0 {vdd}",
+             "vin in 0 pulse(0 {vdd} 20n 0.2n 0.2n 100n 200n)",
+             "rin in phr 1k",
+             "cin phr 0 5f",
+             "x1 vdd 0 phr ph phb rcosc_blank",
+             "cph ph 0 30f",
+             "cphb phb 0 30f",
+             "* the c-element's state at the operating point is arbitrary, so it starts low with its input",
+             ".ic v(x1.q)=0 v(x1.qn)={vdd} v(x1.da)={vdd} v(x1.db)={vdd} v(x1.qd)=0 v(x1.nqd)={vdd}",
+             ".control",
+             "set num_threads=1",
+             "tran 20p 240n",
+             "let half = 0.5 * v(vdd)",
+             "meas tran q_rise when v(x1.q)=half rise=1",
+             "meas tran d_rise when v(x1.nqd)=half fall=1",
+             "meas tran q_fall when v(x1.q)=half fall=1",
+             "meas tran d_fall when v(x1.nqd)=half rise=1",
+             "let blank_rise_ns = (d_rise - q_rise) * 1e9",
+             "let blank_fall_ns = (d_fall - q_fall) * 1e9",
+             "meas tran in_rise when v(phr)=half rise=1",
+             "meas tran ph_rise when v(ph)=half rise=1",
+             "let pass_ns = (ph_rise - in_rise) * 1e9",
+             'echo "blank_rise_ns = $&blank_rise_ns"',
+             'echo "blank_fall_ns = $&blank_fall_ns"',
+             'echo "pass_ns = $&pass_ns"',
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(point):
+    process, temp, vdd, length = point
+    folder = RUNS / f"{process}_{temp}_{vdd}_l{length:g}"
+    figures = spice.measures(spice.run(deck(process, temp, vdd, length), folder))
+    return point, figures
+
+
+def table():
+    points = [(process, temp, vdd, length) for length in LENGTHS for process, temp, vdd in POINTS]
+    with ThreadPoolExecutor(2) as pool:
+        return dict(pool.map(run, points))
+
+
+def choose(results):
+    for length in LENGTHS:
+        blanks = [min(f["blank_rise_ns"], f["blank_fall_ns"]) for (p, t, v, l), f in results.items() if l == length]
+        longest = [max(f["blank_rise_ns"], f["blank_fall_ns"]) for (p, t, v, l), f in results.items() if l == length]
+        if min(blanks) >= BLANK_MIN_NS and max(longest) <= BLANK_MAX_NS:
+            return length
+    raise RuntimeError("no delay length gives a blank time inside the window at every point")
+
+
+def report(results=None):
+    results = results or table()
+    out = ["blank time of rcosc_blank (ns), from q to the inverted delayed state, and the pass delay phr to ph",
+           "length um  process  T C   VDD   rise   fall   pass"]
+    for (process, temp, vdd, length), f in sorted(results.items(), key=lambda item: (item[0][3], item[0][:3])):
+        out.append(f"{length:9g}  {process:7s} {temp:4d} {vdd:5.2f} {f['blank_rise_ns']:6.2f} "
+                   f"{f['blank_fall_ns']:6.2f} {f['pass_ns']:6.2f}")
+    try:
+        out.append(f"window {BLANK_MIN_NS:g} to {BLANK_MAX_NS:g} ns at every point: "
+                   f"delay resistor l={choose(results):g} um")
+    except RuntimeError as error:
+        out.append(f"window {BLANK_MIN_NS:g} to {BLANK_MAX_NS:g} ns: {error}")
+    return "\n".join(out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--write", action="store_true")
+    args = parser.parse_args(argv)
+    results = table()
+    print(report(results))
+    if args.write:
+        NETLIST.write_text(with_length(NETLIST.read_text(), choose(results)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
