@@ -54,7 +54,7 @@ cobs fobs 0 {tdecide/1k}
 
 * a copy of rcosc's integrating capacitor, alone, for its value at this corner
 vcap ctop 0 dc 0 ac 1
-xcint ctop 0 sky130_fd_pr__cap_mim_m3_1 w=34.38 l=34.38
+xcint ctop 0 sky130_fd_pr__cap_mim_m3_1 w=36.5 l=36.5
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ xblank VDD VSS phr ph phb rcosc_blank
 xbuf VDD VSS ph CLK rcosc_buf
 
 * integrating capacitor, top plate on vc
-xcint vc VSS sky130_fd_pr__cap_mim_m3_1 w=34.38 l=34.38
+xcint vc VSS sky130_fd_pr__cap_mim_m3_1 w=36.5 l=36.5
 
 * estimated wire loads
 cwvc vc VSS 8f

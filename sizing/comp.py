@@ -25,9 +25,9 @@ CODE16_SEGMENTS = ("XR5", "XR3", "XR2", "XR1", "XR0")
 OVERDRIVE = 0.03
 SETTLE = 10e-9
 
-# first-stage sink units and snap cross-coupled widths tried
+# first-stage sink units and snap cross-coupled widths tried, from the diode width up
 UNITS = (1, 2, 3)
-CROSS = (1.0, 1.1, 1.25)
+CROSS = (0.5, 0.55, 0.625)
 
 # plan limits
 DELAY_SHARE_MAX = 0.12
@@ -197,7 +197,7 @@ def cached(deck, folder):
 
 def label(process, temp, vdd, variant):
     units, cross = variant
-    return f"{process}_{temp:g}_{vdd:g}_n{units}" + ("" if cross == 1.0 else f"_c{cross:g}")
+    return f"{process}_{temp:g}_{vdd:g}_n{units}" + ("" if cross == CROSS[0] else f"_c{cross:g}")
 
 
 def characterise(point, slope=None):

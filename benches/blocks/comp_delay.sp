@@ -20,8 +20,9 @@ xgm vdd 0 vc cinm ph phb vtg t4 t3 t2 t1 t0 rcosc_gm
 xramp vdd 0 irc irr vc cinr ph phb rcosc_ramp
 vm1 cin cinm 0
 vmr cinr cin 0
-xcomp vddc 0 cin icmp ph phb rcosc_comp
-xcint vc 0 sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+xcomp vddc 0 cin icmp phr phbr rcosc_comp
+xblank vdd 0 phr ph phb rcosc_blank
+xcint vc 0 sky130_fd_pr__cap_mim_m3_1 w=36.5 l=36.5
 
 * clock buffer, counter pin and wire loads
 xbuf vdd 0 ph clk rcosc_buf
@@ -31,6 +32,7 @@ cwvc vc 0 8f
 cwcin cin 0 2f
 cwph ph 0 5f
 cwphb phb 0 5f
+cwphr phr 0 2f
 cwvtg vtg 0 6f
 cwirc irc 0 4f
 cwirr irr 0 4f

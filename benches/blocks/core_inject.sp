@@ -31,7 +31,7 @@ xlc icmp icmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd
 xgm vdd 0 vc cin ph phb vtg t4 t3 t2 t1 t0 rcosc_gm
 vmc vc vcr 0
 xramp vdd 0 irc irr vcr cin ph phb rcosc_ramp
-xcint vc 0 sky130_fd_pr__cap_mim_m3_1 w=34.38 l=34.38
+xcint vc 0 sky130_fd_pr__cap_mim_m3_1 w=36.5 l=36.5
 xbuf vdd 0 ph clk rcosc_buf
 cclk clk 0 20f
 

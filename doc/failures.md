@@ -25,3 +25,19 @@ Each failure met while the design was built, with its cause and its fix. Figures
 **Trim bits not binary.** The head resistance of each res_high_po segment (about 160 Ohm) and the resistance of its switch were left out of the segment lengths, so the bit weights came out 1 : 2.11 : 4.34 : 8.81. The lengths are now solved from a fit of the measured chain (1 : 2 : 4 : 7.99), with R at codes 0, 16 and 31 kept.
 
 **Charge per trip hidden by the tolerances.** One femtocoulomb is 0.4 mV on VC, inside ngspice's default tolerances, so the charge per trip scattered by +-1 fC between runs of core_inject. The bench now runs with tighter tolerances and takes VC before and after each trip from least-squares line fits over 20 ns.
+
+**Chatter left at the edges of the trim range.** With the cancel gate and the break-before-make switches, the loop was clean at code 16, but at ss, 27 C, code 0 (V_S 0.39 V) the periods ran from 96 to 191 ns, and at ff_hot the start-up bench showed a pair of 54 and 69 ns periods every ten periods or so (sign-off run on the netlists before the blank cell: the trim search at ss stopped on a code table that was not monotonic, and the start-up row at ff_hot gave no value). The raw decision flipped back about 3 ns after each trip, for under 1 ns, when V_S was highest. A blank cell (rcosc_blank) now holds each decision for 6 to 15 ns over the corners, so the periods are clean at ss code 0 (195.6 ns) and at ff_hot (hand runs of the osc bench).
+
+**Keeper of the blank cell won at ss, -40 C, 1.62 V.** The C-element's keeper (L 1 um) held the state against the two slow series PMOS, so the output never fell (blank sizing run at ss, -40 C, 1.62 V). The keeper is now L 4 um.
+
+## Comparator
+
+**Delay share and curvature of the first comparator.** The first comparator took 21 to 30% of the period against a budget of 12%, with -100 ppm/K and -5.8 ppm/K2 of the period at tt, which alone broke the drift row (comp_delay bench in the loop and the sizing.core R3 table). Its snap stage had loads of w = 1 um and a tail of 1.5 units, so it behaved as a linear stage and its output followed the slow input ramp. Narrow loads (w = 0.5 um), a tail of three units and a single output translator brought t_pH and t_pL at tt from 10.1 and 10.6 ns to 6.3 and 6.1 ns in the loop, and the sum of both delays now varies only from 8.4 to 8.9 ns from -40 to 85 C (sizing.comp fixture).
+
+**Loop hung at ff_hot with two output paths.** With the cross-coupled loads equal to the diodes and 1:1 translators on both sides, Z and ZB both sat near mid-supply at the lower trip and the loop stalled for up to 250 ns (comp_delay at ff_hot). One output path, with PHB derived from ZN, removed the hang.
+
+**Hysteresis in the snap stage costs delay.** The current ramp at CIN is slow, so a cross-coupled pair wider than the diodes adds hysteresis that the input must overcome. At 1.2 times the diode width both edges lengthened by 1.7 to 2.9 ns at tt and the loop still hung at ff_hot; at 1.5 times the loop was clean at ff_hot but the delays were 10.9 ns at tt. A cross-coupled NMOS latch on Z and ZB stopped the loop at ff_hot. The pair stays equal to the diodes.
+
+**A follower clamp on CIN does not fit the headroom.** An NMOS follower cannot source into CIN about 0.46 V below VDD: its gate pinned at 1.73 to 1.76 V and CIN fell about 160 mV after each upper trip. Shifting CIN down with a PMOS follower left CIN at 0.77 V at tt and pushed the I_R sink into triode. CIN is still held only by the shunt-feedback first stage.
+
+**nfet_03v3_nvt is no device for a bias diode.** Its w = 4 um bin carried about 1 pA at V_GS = 0 at tt, its w = 0.42 um bin 16 uA, and at w = 0.42 um, l = 0.8 um the current at V_GS = 0 spans about 1 uA (ss, -40 C) to 50 uA (ff, 85 C). It was dropped.
