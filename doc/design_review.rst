@@ -31,17 +31,18 @@ Findings of the first review
      - m = 10 (I_R 12.5 uA from ten 1.25 uA units), I_C = I_D = 2.5 uA, C about 2.4 pF; a first stage with
        shunt feedback, then a snap stage.
      - ``benches/blocks/comp_delay.sp`` in the running loop; ``python3 -m sizing.comp`` (R1 table)
-     - Open. In the loop at tt, t_pH 10.5 ns and t_pL 9.9 ns, a share of 29.6%. The ramp-law table gives
-       shares of 23.8% (tt), 22.7% (ss_cold) and 21.5% (ff_hot) against 12%. The snap stage works as a linear
-       stage, so its output edge follows the input ramp.
+     - Open. In the loop at tt, t_pH 6.3 ns and t_pL 6.1 ns, a share of 19.8% (10.1 and 10.6 ns, 30.1%, with
+       the first snap stage). The ramp-law table gives shares of 16.0 to 16.8% at the three corners against
+       12%. The input ramp at CIN is about 1.4 mV/ns, and hysteresis in the snap stage costs more delay
+       than it saves.
    * - R2
      - The supply budget does not close, because delays and trim switch resistance follow VDD.
      - high
      - Trim switch gates driven from VTG. The delay's supply share was to stay under 0.8% of itself.
      - trim bench (``supply_shift_pct``); ``comp_delay.sp`` at 1.62 and 1.98 V at ss, -40 C
-     - Open. At ss, -40 C the two delays fall by 2.48 ns in the loop from 1.62 to 1.98 V (3.2 ns in the
-       ``sizing.comp`` fixture, 0.84 ns of it from ICMP). The reference currents rise 11 to 13% over the
-       same range. See the supply row in the README.
+     - Open. At ss, -40 C the two delays fall by 1.84 ns in the loop from 1.62 to 1.98 V, almost all of it
+       in t_pL (2.41 ns with the first snap stage). The reference currents, which rose 10.5 to 12% over
+       the same range, now move by at most 0.09% after cascoding. See the supply row in the README.
    * - R3
      - Curvature breaks the drift row at tt: the resistor's tc2 and a delay that follows C V_GS / I.
      - high
