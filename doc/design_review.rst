@@ -49,48 +49,52 @@ Findings of the first review
      - The sizing script prints every term of the period with its linear and quadratic part, and predicts
        the drift at each corner's chosen code.
      - ``python3 -m sizing.core`` (R3 tables); trim bench (``drift_pct``)
-     - Open. The comparator term is -100 ppm/K and -5.8 ppm/K2 at tt and dominates; the predicted drift is
-       2.9% (tt), 2.6% (ss) and 3.8% (ff). Without the comparator term the core's own curvature is
-       +0.85 ppm/K2, which leaves 0.33% after the best tilt.
+     - Open. With the first comparator its term was -100 ppm/K and -5.8 ppm/K2 at tt and dominated. The
+       present comparator's two delays sum to 8.4 to 8.9 ns from -40 to 85 C at tt (``sizing.comp``), so
+       its curvature is gone. ``sizing.core`` then predicts -1.08% (tt), -1.03% (ss) and -1.32% (ff) at the
+       chosen codes, with the core's own curvature at 1.0, 1.4 and 0.05 ppm/K2, and a bias mix of
+       0.407 CTAT in I_C that nulls the tt slope and leaves -0.41, -0.58 and -0.61%. The mix is not set yet.
+       The measured drift is in the README.
    * - R4
      - Code 16 at ff_hot lies above the function row when code 16 sits at 8.0 MHz at tt.
      - medium
      - Code 16 centred at 7.75 MHz at tt (C solved by ``sizing.core``, 34.38 um square).
      - osc bench (``function`` row) at ss_cold and ff_hot; ``sizing.core`` (R4)
-     - Met. ``sizing.core`` predicts 6.07 MHz at ss_cold and 9.23 MHz at ff_hot. The osc bench at tt gives
-       7.78 MHz (hand run).
+     - Met. ``sizing.core`` predicts 6.21 MHz at ss_cold and 9.81 MHz at ff_hot with code 16 at 7.75 MHz
+       at tt (C 2.685 pF, 36.49 um square). The osc bench at tt gives 7.746 MHz (hand run).
    * - R5
      - The trim range and the step at the chosen code cannot both hold with plain binary segments.
      - medium
      - Segments solved from a fit of the measured chain, so the bit weights are binary with the segment
        heads and switches counted; the search takes the nearer bracketing code.
      - trim bench (``trim_error_pct``, ``step_pct``); ``sizing.core`` (R5)
-     - Step met: the largest step at a chosen code is 1.82% (ss, code 29) against 2.3%, and the frequency
-       is monotonic at every corner. The range at tt is 0.825 to 1.255 of code 16, short of the plan's 0.75
-       to 1.35; the corners' codes are 2 (ff) and 29 (ss), so two codes remain at each end.
+     - Step met: the largest step at a chosen code is 2.05% (ss, code 29) against 2.3%, and the frequency
+       is monotonic at every corner. The range at tt is 0.808 to 1.295 of code 16, short of the plan's 0.75
+       to 1.35; ff chooses code 1 and ss code 29, so one and two codes remain at the ends.
    * - R6
      - Headroom was checked at one corner and one code; M1 can leave saturation at ff, 85 C, 1.62 V.
      - high
      - CIN referred to VDD; V_SB capped at 0.5 V; headroom checked at code 0, code 31 and each chosen code.
      - ``sizing.core`` (R6 table)
-     - Met. The largest V_SB is 0.405 V (ff, 85 C, 1.98 V, code 0) and M1's smallest margin is 0.486 V. The
-       tightest points are the I_C source, 13 mV from its 1% compliance edge at ss_cold, code 0, and the I_R
-       source, 26 mV at ff, 85 C, 1.62 V.
+     - Open at one point. The largest V_SB is 0.394 V. At ss, -40 C, 1.62 V the I_C source is 21 mV past its
+       1% compliance edge at code 0 and 14 mV at code 1, a combination that no row reaches (ss chooses code
+       29, where 180 mV remain). Every other point has margin; the tightest is the I_R source, 28 mV at
+       ff, 85 C.
    * - R7
      - The settle budget left out the supply ramp.
      - medium
      - Budget counted from the start of the ramp: the reference within 2% 4 us after the supply reaches 90%,
        the first good period 1 us later.
      - startup bench (``settle_us``); bias bench (``start_us``)
-     - Met at tt. start_us is 0, 0.51 and 0 us at tt, ss_cold and ff_hot (hand runs); settle_us is 9.37 us
-       at tt (hand run).
+     - Met. start_us is 0, 1.00 and 0 us at tt, ss_cold and ff_hot, and settle_us at most 10.5 us (see the
+       README).
    * - R8
      - The charge put on VC at each trip is missing from the model.
      - medium
      - Antiphase dummy gate on VC (XMD, W 1.36 um), half-size dummy switches, replica-held dump node; the
        charge is measured with real drivers.
      - ``benches/blocks/core_inject.sp`` through ``sizing.core`` (R8); the model bench, not built yet
-     - Measured: 0.14 and 0.54 fC per trip at tt (0.21% of the period), 0.79% at ss_cold, 0.09% at
+     - Measured: 0.13 and 0.58 fC per trip at tt (0.22% of the period), 0.83% at ss_cold, 0.09% at
        ff_hot. The model that must take it is pending.
 
 Cases of the second review
@@ -112,8 +116,9 @@ Cases of the second review
      - Held. The shunt-feedback first stage leaves about 47 kOhm at CIN. A clamp that tracks the first
        stage's threshold is not built yet.
      - ``comp_delay.sp`` (``cin_swing_mv``) at tt, ss_cold at 1.62 and 1.98 V, ff_hot
-     - Open and listed. CIN swings 257 mV at tt and the two delays change by 2.48 ns from 1.62 to 1.98 V
-       at ss, -40 C (hand runs).
+     - Open and listed (``cin_clamp`` in ``signoff/pending``). CIN swings 252 mV at tt and the two delays
+       change by 1.84 ns from 1.62 to 1.98 V at ss, -40 C (hand runs of the present comparator). A follower
+       clamp was tried and does not fit the headroom (``failures.md``).
    * - S2
      - The CTAT share that nulls the slope makes I_R / I_C convex, adding about +0.95 ppm/K2.
      - medium
@@ -130,3 +135,57 @@ Cases of the second review
        the ramp with a copy started from the preset state, within 0.2%.
      - startup bench (``state_error_pct``)
      - Fixed. -0.003% at tt (hand run).
+
+Changes to the architecture
+---------------------------
+
+Four changes were made while the circuit was built, each for a fault recorded in ``failures.md``. Each was
+checked for the cases that it could break in turn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 24 17 20
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - figure and status
+   * - A1
+     - The blank cell (rcosc_blank) could hold a decision so long that the next trip comes inside it at
+       ff_hot, or so briefly that the kick still undoes it at ss, -40 C; its C-element could keep a wrong
+       state after power-up.
+     - high
+     - The blank time is set by one res_high_po and a MOS capacitor, sized by ``python3 -m sizing.blank``
+       for 6 to 20 ns at every process corner, temperature end and supply end. The C-element follows its
+       input once its delay line has settled, so no power-up state is kept.
+     - ``sizing.blank``; startup bench; osc bench at ss, 27 C, code 0 and at ff_hot (hand runs)
+     - Met. The blank is 6.15 ns (ff, 85 C, 1.98 V) to 14.95 ns (ss, -40 C, 1.62 V). The raw decision flips
+       back about 3 ns after a trip, for under 1 ns. Periods are clean at ss code 0 (200.7 ns) and ff_hot.
+   * - A2
+     - The cascoded reference could lose headroom at ss, -40 C, 1.62 V, start into a second state through
+       the cascode-gate generators, or grow a second loop that the loop-gain probe misses.
+     - medium
+     - The cascode gates come from diodes fed by the multiplier, so the existing start-up pulls them up
+       with it. The headroom table of ``sizing.bias`` covers every cascode.
+     - bias bench (``loop_gain``, ``start_us``), its planted start-up fault; ``python3 -m sizing.bias``
+     - Met. The smallest margin at ss, -40 C, 1.62 V is 0.113 V; loop gain 0.30; start_us at most 1.0 us;
+       the fault still leaves the reference off. Open: the probe breaks the loop at vn and vp only, not
+       the weak path through the cascode-gate feed, and the diode-side PMOS cascodes run below their
+       saturation voltage at ff, 85 C (the units below them stay saturated).
+   * - A3
+     - The p-well of M1 carries no junction to the deep n-well in the schematic, so its capacitance
+       (about 28 fF) and the charge it draws at the upper trip are missing until extraction.
+     - low
+     - The kit's diode models put round-off current steps of microamps into ngspice transients, which
+       made the period depend on the time step; the junction is left to the extracted layout.
+     - the extracted layout, not built yet
+     - Open until the layout exists.
+   * - A4
+     - The break-before-make gates and the charge-cancel gate XKC add delay between PH and the well, and
+       XKC's charge follows VDD while the kick follows V_S.
+     - medium
+     - The blank cell covers what XKC leaves; the gate delay counts in the comparator term.
+     - osc and trim benches at every corner
+     - Clean periods at every corner and code tried (hand runs and sign-off).

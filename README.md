@@ -1,0 +1,97 @@
+# thistle-clock
+
+thistle-clock is an 8 MHz on-die RC frequency reference for SKY130. It replaces the crystal that clocks a
+sensor front end and its timestamp counter. The oscillator is trimmed once at 27 C through five static pins and
+must then hold its frequency within 1% from -40 to 85 C on a 1.62 to 1.98 V supply. It is transistor-level
+analog IP, written as hand-made ngspice subcircuits on the kit's devices. This revision is the first whole
+circuit on transistors. It works at every corner, but the drift, supply and mismatch figures are not met yet
+(see the results below and `signoff/pending`).
+
+The circuit is a current-controlled relaxation oscillator. A capacitor is charged and discharged by equal
+currents, and its voltage drives a source-degenerated NMOS transconductor whose drain current is compared with
+a reference current. The comparator switches the transconductor's p-well between VSS and its source, so one
+device sets both thresholds through its body effect, and its own threshold mismatch cancels in the swing. A
+blank cell holds each decision for a few nanoseconds, so the charge that the well switching kicks into the
+transconductor cannot undo it.
+
+```
+                    IRC, IRR, ICMP, VTG
+   +------------+ --------------------------------------------------+
+   | rcosc_bias |                                                   |
+   +------------+         VC               CIN                      v
+         |        +-------------+  I_1  +-----------+   +------------+ PHR +-------------+ PH  +-----------+
+         +------> | rcosc_ramp  | <---- | rcosc_gm  |-->| rcosc_comp | --> | rcosc_blank | --> | rcosc_buf | --> CLK
+                  | I_C, I_D,   | ----> | M1, R,    |   +------------+     +-------------+     +-----------+
+                  | I_R, switch |   C   | trim      |                            |
+                  +-------------+       +-----------+                            | PH, PHB
+                         ^                    ^                                  | (steering, body switch)
+                         +--------------------+----------------------------------+
+                                              TRIM[4:0]
+```
+
+## Results
+
+Every figure below comes from the schematic (no layout is drawn yet, and no model exists), from the CI run of
+`signoff run signoff/rcosc.toml` on commit e05a15e, 2026-12-23, which ended SIGNOFF OPEN. Corners are tt
+(1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V, 85 C). The drift,
+supply and trim rows run at each process corner from 27 C and 1.8 V.
+
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| drift after trim, -40 to 85 C | within +-1.0% | -0.88% | -1.28% | +0.86% | unmet at ss |
+| supply shift, 1.62 to 1.98 V | at most 0.5% | 4.26% | 4.93% | 3.55% | unmet |
+| trim error at the chosen code | within +-2% | -0.26% (code 18) | +0.45% (code 31) | +1.10% (code 0) | met |
+| mismatch, sigma/mean of 30 samples | at most 1.5% | | 4.40% | | unmet |
+| start-up settle time | at most 20 us | 9.43 us | 10.48 us | 8.81 us | met |
+| settled period against a preset start | within +-0.2% | +0.11% | +0.08% | -0.06% | met |
+| duty cycle | 45 to 55% | 49.64% | 49.79% | 49.57% | met |
+| supply current | at most 60 uA | 39.95 uA | | | met |
+| frequency at code 16 | 7.6 to 8.4 MHz at tt, 5.6 to 10.4 MHz | 7.746 MHz | 6.018 MHz | 8.889 MHz | met |
+| reference loop gain | at most 0.8 | 0.297 | 0.295 | 0.302 | met |
+| reference start from zero current | at most 5 us | 0 us | 1.00 us | 0 us | met |
+| model against transistors | within 1% | | | | no model yet |
+| stretch: drift at the worst corner | within +-0.5% | | -1.28% | | unmet |
+| stretch: period jitter, an estimate from .noise | at most 150 ps | 1710 ps | | | unmet |
+
+The unmet rows and every part not built yet are listed in `signoff/pending`. The design review, with each
+finding and the run that covers it, is in `doc/design_review.rst`, and the faults met while the circuit was
+built are in `doc/failures.md`. The oscillator needs no logic: TRIM4 to TRIM0 are static pins, so the project
+has no logic bench or flow.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| TRIM4 to TRIM0 | input | static trim code, 16 untrimmed; the frequency rises with the code |
+| CLK | output | 8 MHz clock, rail to rail, into the counter's clock input |
+
+## Running it
+
+The project needs ngspice, the sky130A kit under `PDK_ROOT` (default /opt/pdk) and the sign-off command
+`signoff`, which is installed on the design machine. Only SIGNOFF PASS, the last line that `signoff run`
+prints, counts as signed off; SIGNOFF OPEN means that every failure is on the pending list.
+
+Set up and run the main job, the whole oscillator at tt with code 16, which prints the frequency, duty cycle
+and supply current:
+
+    python3 -m pip install -r requirements.txt && make osc
+
+Pass the tests (the unit tests, the pending list, then `signoff run` on each configuration in `signoff/`):
+
+    make test
+
+`.ci/run` installs what the project uses and runs `make test`. `make sizing` prints the sizing tables of every
+block, made with ngspice into `build/`. `make trim-tt` and `make startup-tt` run those benches by hand.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `netlist/` | the six leaf blocks and the top `rcosc` |
+| `benches/` | ngspice testbenches run by `signoff`; `benches/blocks/` holds the block benches |
+| `sizing/` | the sizing scripts, the kit tables they are built on, and a hand runner for decks |
+| `thistle/` | waveform measures and the trim search, used by the benches |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests, their generated inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | the design review table and the design failures |
