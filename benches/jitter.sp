@@ -28,13 +28,12 @@ xbias vdd 0 irc irr icmp vtg rcosc_bias
 xgm vdd 0 vc cinm ph phb vtg t4 t3 t2 t1 t0 rcosc_gm
 xramp vdd 0 irc irr vc cin ph phb rcosc_ramp
 vm1 cin cinm 0
-xcomp vdd 0 cin icmp cph cphb rcosc_comp
-xbuf vdd 0 cph clk rcosc_buf
-xff clk 0 0 0 logic logic q sky130_fd_sc_hd__dfxtp_1
-cwire clk 0 20f
+xcomp vdd 0 cin icmp cph rcosc_comp
+xblank vdd 0 cph bph bphb rcosc_blank
+cbph bph 0 11f
+cbphb bphb 0 11f
 cwcin cin 0 2f
-cwph cph 0 11f
-cwphb cphb 0 11f
+cwph cph 0 2f
 cwvtg vtg 0 6f
 cwirc irc 0 4f
 cwirr irr 0 4f

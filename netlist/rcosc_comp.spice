@@ -1,4 +1,4 @@
-.subckt rcosc_comp VDD VSS CIN ICMP PH PHB
+.subckt rcosc_comp VDD VSS CIN ICMP PH
 * bias
 XPB ICMP ICMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ icmp diode, long for matching
 XPBM NB ICMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one icmp into the nmos diode
@@ -26,14 +26,10 @@ XP4 D1 A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1
 XN4 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror diode
 XN5 Z D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one to one pull-down
 * inverters
-* phb is taken from zn rather than from a second output of the snap stage, because with two outputs z and zb
-* both hung near mid-supply at the low trip at ff, 85 C and the loop stalled there for up to 250 ns
+* one output only: with a second output zb from the snap stage, z and zb both hung near mid-supply at the
+* low trip at ff, 85 C and the loop stalled there for up to 250 ns; the blank cell makes phb
 XI1P ZN Z VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum load on z
 XI1N ZN Z VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum load on z
-XI2P PH ZN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the well switches and the buffer
-XI2N PH ZN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the well switches and the buffer
-XI3P ZD ZN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum load on zn
-XI3N ZD ZN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum load on zn
-XI4P PHB ZD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the well switches
-XI4N PHB ZD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the well switches
+XI2P PH ZN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the blank cell's input
+XI2N PH ZN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the blank cell's input
 .ends rcosc_comp

@@ -168,6 +168,19 @@ def fet(name, drain, gate, source, body, device, length, width, reason):
             f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g} $ {reason}")
 
 
+def stack(name, top, bottom, gate, body, size, count, first_reason, reason):
+    """Devices in series from top to bottom on one gate; inner nodes are name1, name2, ..."""
+    pmos = "pfet" in size[0]
+    lines = []
+    for index in range(1, count + 1):
+        upper = top if index == 1 else f"{name}{index - 1}"
+        lower = bottom if index == count else f"{name}{index}"
+        drain, source = (lower, upper) if pmos else (upper, lower)
+        lines.append(fet(f"{name}{index}", drain, gate, source, body, *size,
+                         first_reason if index == 1 else reason))
+    return lines
+
+
 def resistor_chain(prefix, top, bottom, ohms, segments, reason):
     length = resistor_length(ohms, segments)
     nodes = [top] + [f"{prefix}{index}" for index in range(1, segments)] + [bottom]
@@ -204,11 +217,8 @@ def netlist(sizes):
     reasons = {"bn": f"gm/id {NMOS_BIAS_GM_ID} at l = 4, leaves each nmos unit about 0.25 V",
                "bs": "copies the gate diode current"}
     for name, top in (("bn", "vnc"), ("bs", "vpc")):
-        for index in range(1, BIAS_STACK + 1):
-            drain = top if index == 1 else f"{name}{index - 1}"
-            source = "vss" if index == BIAS_STACK else f"{name}{index}"
-            reason = reasons[name] if index == 1 else "in series for a longer gate"
-            lines.append(fet(f"{name}{index}", drain, "vnc", source, "vss", *sizes["nbias"], reason))
+        lines += stack(name, top, "vss", "vnc", "vss", sizes["nbias"], BIAS_STACK, reasons[name],
+                       "in series for a longer gate")
     lines.append(fet("bp", "vpc", "vpc", "vdd", "vdd", *sizes["pbias"],
                      f"gm/id {PMOS_BIAS_GM_ID}, leaves each pmos unit about 0.2 V"))
 
@@ -252,12 +262,8 @@ def netlist(sizes):
     lines += ["", "* start-up",
               "* the pull-up gate sits on vss because vtg floats near 0.9 V in the zero-current state "
               "at ss, -40 C and starves it"]
-    for index in range(1, PULLUP_STACK + 1):
-        top = "vdd" if index == 1 else f"su{index - 1}"
-        bottom = "su" if index == PULLUP_STACK else f"su{index}"
-        reason = (f"{PULLUP_STACK} longest bins in series, about 0.12 uA at tt" if index == 1
-                  else "pull-up stack")
-        lines.append(fet(f"su{index}", bottom, "vss", top, "vdd", *sizes["pullup"], reason))
+    lines += stack("su", "vdd", "su", "vss", "vdd", sizes["pullup"], PULLUP_STACK,
+                   f"{PULLUP_STACK} longest bins in series, about 0.12 uA at tt", "pull-up stack")
     lines.append(fet("sd", "su", "vn", "vss", "vss", *sizes["pulldown"],
                      f"{PULLDOWN_UNITS} units, twice the pull-up at ff, 85 C"))
     lines.append(fet("si", "vp", "su", "vss", "vss", *sizes["injector"], "pulls vp low while su is high"))
@@ -313,16 +319,8 @@ def refine(limit=6):
 
 
 def printed(log):
-    """Every 'name = number' line of a log, device parameters included."""
-    found = {}
-    for line in log.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals and value.split():
-            try:
-                found[name.strip().lower()] = float(value.split()[0].rstrip(","))
-            except ValueError:
-                pass
-    return found
+    """The last value printed under each name in a log."""
+    return {name: values[-1] for name, values in spice.printed(log).items()}
 
 
 def fit(temps, values):

@@ -1,5 +1,4 @@
 """Output inverter: widths for equal rise and fall delays into the counter's clock pin and its wire."""
-import numpy as np
 
 from sizing import spice
 

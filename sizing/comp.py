@@ -2,7 +2,6 @@
 
     python3 -m sizing.comp
 """
-import hashlib
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -98,6 +97,7 @@ def fixture(variant, vdd, body, vgate, extra=""):
 {comparator(*variant)}
 {(NETLIST / "rcosc_bias.spice").read_text()}
 {(NETLIST / "rcosc_ramp.spice").read_text()}
+{(NETLIST / "rcosc_blank.spice").read_text()}
 .include {CELLS}
 vsup sup 0 {vdd}
 rsup sup vdd 10
@@ -112,15 +112,12 @@ xm1 drain gate src pw sky130_fd_pr__nfet_01v8_lvt {m1}
 xr src 0 0 sky130_fd_pr__res_high_po w={r_width:g} l={r_length:.2f}
 bbody pw 0 v={body}
 {vgate}
-xcomp vddc 0 cin icmp ph phb rcosc_comp
-xbuf vdd 0 ph clk rcosc_buf_fixture
-.subckt rcosc_buf_fixture VDD VSS PH CLK
-XMP CLK PH VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMN CLK PH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends rcosc_buf_fixture
+xcomp vddc 0 cin icmp ph rcosc_comp
+xblank vdd 0 ph bph bphb rcosc_blank
 cwcin cin 0 2f
-cwph ph 0 11f
-cwphb phb 0 11f
+cwph ph 0 2f
+cwbph bph 0 11f
+cwbphb bphb 0 11f
 cwicmp icmp 0 4f
 vcap ctop 0 dc 0 ac 1
 xcint ctop 0 sky130_fd_pr__cap_mim_m3_1 w={width} l={length}
@@ -184,17 +181,6 @@ echo "idd_ua = $&idd_ua"
     return f"comparator fixture, delays\n{spice.header(process, PASSIVES[process], temp, vdd)}{text}{control}.end\n"
 
 
-def cached(deck, folder):
-    folder = Path(folder)
-    stamp = folder / "done"
-    digest = hashlib.sha1(deck.encode()).hexdigest()
-    if stamp.exists() and stamp.read_text() == digest and (folder / "run.log").exists():
-        return (folder / "run.log").read_text()
-    log = spice.run(deck, folder, timeout=1800)
-    stamp.write_text(digest)
-    return log
-
-
 def label(process, temp, vdd, variant):
     units, cross = variant
     return f"{process}_{temp:g}_{vdd:g}_n{units}" + ("" if cross == CROSS[0] else f"_c{cross:g}")
@@ -205,21 +191,21 @@ def characterise(point, slope=None):
     process, temp, vdd, variant = point
     found = {}
     for well in ("vss", "vs"):
-        log = cached(static_deck(process, temp, vdd, variant, well), RUNS / "static" / f"{label(*point)}_{well}")
+        log = spice.cached(static_deck(process, temp, vdd, variant, well), RUNS / "static" / f"{label(*point)}_{well}")
         found[well] = spice.measures(log)
     vrh, vrl = found["vss"]["vrh"], found["vs"]["vrh"]
     own = found["vss"]["i_c"] / found["vss"]["c_int"]
     slope = own if slope is None else slope
     folder = RUNS / "delay" / (label(*point) + ("" if slope == own else f"_at{slope * 1e-6:.4f}"))
     try:
-        log = cached(delay_deck(process, temp, vdd, variant, vrh, vrl, slope), folder)
+        log = spice.cached(delay_deck(process, temp, vdd, variant, vrh, vrl, slope), folder)
     except spice.SpiceError as error:
         # gear can stall at 20 ps on the gate ramp's corners or the body step, with the comparator's
         # idle nodes nearly floating at ss, -40 C; a finer step, a slower body step and a 1 Tohm shunt
         # on every node get past it, and neither ramp is touched
         if "Timestep too small" not in (Path(folder) / "run.log").read_text():
             raise error
-        log = cached(delay_deck(process, temp, vdd, variant, vrh, vrl, slope, "10p", 5e-9, "rshunt=1e12"), folder)
+        log = spice.cached(delay_deck(process, temp, vdd, variant, vrh, vrl, slope, "10p", 5e-9, "rshunt=1e12"), folder)
     delays = spice.measures(log)
     for name in ("tph_ns", "tpl_ns", "idd_ua"):
         if name not in delays:

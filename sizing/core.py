@@ -4,12 +4,10 @@
     python3 -m sizing.core --delay sweep    also takes the comparator delay at tt, -40 and 85 C
 """
 import argparse
-import hashlib
 import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
@@ -79,17 +77,8 @@ def used_temperature(log, temp):
 
 
 def cached(deck, folder, temp):
-    """Run a deck unless the same deck already ran cleanly in this folder."""
-    folder = Path(folder)
-    stamp = folder / "done"
-    digest = hashlib.sha1(deck.encode()).hexdigest()
-    if stamp.exists() and stamp.read_text() == digest and (folder / "run.log").exists():
-        log = (folder / "run.log").read_text()
-    else:
-        if stamp.exists():
-            stamp.unlink()
-        log = spice.run(deck, folder, timeout=3600)
-        stamp.write_text(digest)
+    """spice.cached, with the check that the run used its temperature."""
+    log = spice.cached(deck, folder)
     used_temperature(log, temp)
     return log
 
@@ -102,18 +91,6 @@ def in_pairs(function, jobs):
 
 def leaves(names):
     return "".join((NETLIST / f"{name}.spice").read_text() for name in names)
-
-
-def printed(log):
-    found = {}
-    for line in log.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals and value.split():
-            try:
-                found.setdefault(name.strip().lower(), []).append(float(value.split()[0].rstrip(",")))
-            except ValueError:
-                pass
-    return found
 
 
 def bits(code):
@@ -207,7 +184,7 @@ vcinb cinb 0 {vdd - 0.5}
 
 def currents(process, temp, vdd):
     folder = RUNS / "currents" / label(process, temp, vdd)
-    found = printed(cached(currents_deck(process, temp, vdd), folder, temp))
+    found = spice.printed(cached(currents_deck(process, temp, vdd), folder, temp))
     curves = {}
     for name in ("charge", "discharge", "reference"):
         data = spice.read_columns(folder / f"{name}.dat", ["i"])
@@ -550,7 +527,7 @@ def null_share(model, process, code, share_r):
 
 def bias_alone(process, temp):
     text = bias.deck(bias.OPERATING, process, temp, 1.8, (NETLIST / "rcosc_bias.spice").read_text())
-    found = printed(cached(text, RUNS / "bias" / label(process, temp, 1.8), temp))
+    found = spice.printed(cached(text, RUNS / "bias" / label(process, temp, 1.8), temp))
     return {port: found[f"i(vm{port.lower()})"][0] for port in bias.OUTPUTS}
 
 

@@ -1,4 +1,5 @@
 """Hand runs of ngspice with the kit's fast model set, one folder and one thread a run."""
+import hashlib
 import os
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -98,3 +99,30 @@ def measures(log):
         if match:
             found[match.group(1)] = float(match.group(2))
     return found
+
+
+def printed(log):
+    """Every value printed as 'name = number' in a log, device parameters included, in the order printed."""
+    found = {}
+    for line in log.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and value.split():
+            try:
+                found.setdefault(name.strip().lower(), []).append(float(value.split()[0].rstrip(",")))
+            except ValueError:
+                pass
+    return found
+
+
+def cached(deck, folder, timeout=3600):
+    """Run a deck unless the same deck already ran cleanly in this folder; return the log."""
+    folder = Path(folder)
+    stamp = folder / "done"
+    digest = hashlib.sha1(deck.encode()).hexdigest()
+    if stamp.exists() and stamp.read_text() == digest and (folder / "run.log").exists():
+        return (folder / "run.log").read_text()
+    if stamp.exists():
+        stamp.unlink()
+    log = run(deck, folder, timeout=timeout)
+    stamp.write_text(digest)
+    return log

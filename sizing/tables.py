@@ -1,6 +1,5 @@
 """gm/ID, V_GS, gds and junction tables of the kit devices, generated with ngspice and cached in build/tables."""
 import json
-from pathlib import Path
 
 import numpy as np
 

@@ -20,7 +20,7 @@ xgm vdd 0 vc cinm ph phb vtg t4 t3 t2 t1 t0 rcosc_gm
 xramp vdd 0 irc irr vc cinr ph phb rcosc_ramp
 vm1 cin cinm 0
 vmr cinr cin 0
-xcomp vddc 0 cin icmp phr phbr rcosc_comp
+xcomp vddc 0 cin icmp phr rcosc_comp
 xblank vdd 0 phr ph phb rcosc_blank
 xcint vc 0 sky130_fd_pr__cap_mim_m3_1 w=36.5 l=36.5
 
