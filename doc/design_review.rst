@@ -7,9 +7,10 @@ gave cases S1 to S3, which were checked here by the shortest simulation that sho
 finding with its severity, the fix or the reason for none, the run or test that covers it and the figure that
 run gave. Faults met while the circuit was built, rather than in review, are in ``failures.md``.
 
-Figures name their runs. "Hand run" is ``python3 -m sizing.deck BENCH --corner C`` or the named sizing script
-on the netlists of this revision. "Sign-off" is ``signoff run signoff/rcosc.toml`` on this revision, whose
-figures are in the README. Every figure here comes from the schematic. No layout exists yet.
+Figures name their runs. "Hand run" is ``python3 -m sizing.deck BENCH --corner C`` or the named sizing script,
+on commit 81b35a4; later commits changed the circuit only by dropping the comparator's unused PHB output.
+Sign-off figures are in the README, with the run that made them. Every figure here comes from the schematic.
+No layout exists yet.
 
 Findings of the first review
 ----------------------------
@@ -31,7 +32,7 @@ Findings of the first review
      - m = 10 (I_R 12.5 uA from ten 1.25 uA units), I_C = I_D = 2.5 uA, C about 2.4 pF; a first stage with
        shunt feedback, then a snap stage.
      - ``benches/blocks/comp_delay.sp`` in the running loop; ``python3 -m sizing.comp`` (R1 table)
-     - Open. In the loop at tt, t_pH 6.3 ns and t_pL 6.1 ns, a share of 19.8% (10.1 and 10.6 ns, 30.1%, with
+     - Open. In the loop at tt (comp_delay, hand run of 81b35a4), t_pH 6.3 ns and t_pL 6.1 ns, a share of 19.8% (10.1 and 10.6 ns, 30.1%, with
        the first snap stage). The ramp-law table gives shares of 16.0 to 16.8% at the three corners against
        12%. The input ramp at CIN is about 1.4 mV/ns, and hysteresis in the snap stage costs more delay
        than it saves.
@@ -40,7 +41,7 @@ Findings of the first review
      - high
      - Trim switch gates driven from VTG. The delay's supply share was to stay under 0.8% of itself.
      - trim bench (``supply_shift_pct``); ``comp_delay.sp`` at 1.62 and 1.98 V at ss, -40 C
-     - Open. At ss, -40 C the two delays fall by 1.84 ns in the loop from 1.62 to 1.98 V, almost all of it
+     - Open. At ss, -40 C the two delays fall by 1.84 ns in the loop from 1.62 to 1.98 V (hand runs of 81b35a4), almost all of it
        in t_pL (2.41 ns with the first snap stage). The reference currents, which rose 10.5 to 12% over
        the same range, now move by at most 0.09% after cascoding. See the supply row in the README.
    * - R3
@@ -117,7 +118,7 @@ Cases of the second review
        stage's threshold is not built yet.
      - ``comp_delay.sp`` (``cin_swing_mv``) at tt, ss_cold at 1.62 and 1.98 V, ff_hot
      - Open and listed (``cin_clamp`` in ``signoff/pending``). CIN swings 252 mV at tt and the two delays
-       change by 1.84 ns from 1.62 to 1.98 V at ss, -40 C (hand runs of the present comparator). A follower
+       change by 1.84 ns from 1.62 to 1.98 V at ss, -40 C (comp_delay hand runs of 81b35a4). A follower
        clamp was tried and does not fit the headroom (``failures.md``).
    * - S2
      - The CTAT share that nulls the slope makes I_R / I_C convex, adding about +0.95 ppm/K2.
@@ -134,7 +135,7 @@ Cases of the second review
        currents, which carry the CTAT share, and the ``startup_state`` row compares the period settled after
        the ramp with a copy started from the preset state, within 0.2%.
      - startup bench (``state_error_pct``)
-     - Fixed. -0.003% at tt (hand run).
+     - Fixed. +0.07, -0.00 and -0.09% at tt, ss_cold and ff_hot (sign-off, see the README).
 
 Changes to the architecture
 ---------------------------

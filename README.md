@@ -32,25 +32,25 @@ transconductor cannot undo it.
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet, and no model exists), from the CI run of
-`signoff run signoff/rcosc.toml` on commit e05a15e, 2026-12-23, which ended SIGNOFF OPEN. Corners are tt
+`signoff run signoff/rcosc.toml` on commit f3ff9e3, 2026-12-23, which ended SIGNOFF OPEN. Corners are tt
 (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V, 85 C). The drift,
 supply and trim rows run at each process corner from 27 C and 1.8 V.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| drift after trim, -40 to 85 C | within +-1.0% | -0.88% | -1.28% | +0.86% | unmet at ss |
-| supply shift, 1.62 to 1.98 V | at most 0.5% | 4.26% | 4.93% | 3.55% | unmet |
-| trim error at the chosen code | within +-2% | -0.26% (code 18) | +0.45% (code 31) | +1.10% (code 0) | met |
-| mismatch, sigma/mean of 30 samples | at most 1.5% | | 4.40% | | unmet |
+| drift after trim, -40 to 85 C | within +-1.0% | -0.84% | -1.27% | +0.88% | unmet at ss |
+| supply shift, 1.62 to 1.98 V | at most 0.5% | 4.15% | 4.70% | 3.31% | unmet |
+| trim error at the chosen code | within +-2% | -0.08% (code 18) | +0.68% (code 31) | +1.27% (code 0) | met |
+| mismatch, sigma/mean of 30 samples | at most 1.5% | | 4.46% | | unmet |
 | start-up settle time | at most 20 us | 9.43 us | 10.48 us | 8.81 us | met |
-| settled period against a preset start | within +-0.2% | +0.11% | +0.08% | -0.06% | met |
-| duty cycle | 45 to 55% | 49.64% | 49.79% | 49.57% | met |
-| supply current | at most 60 uA | 39.95 uA | | | met |
-| frequency at code 16 | 7.6 to 8.4 MHz at tt, 5.6 to 10.4 MHz | 7.746 MHz | 6.018 MHz | 8.889 MHz | met |
+| settled period against a preset start | within +-0.2% | +0.07% | -0.00% | -0.09% | met |
+| duty cycle | 45 to 55% | 49.64% | 49.79% | 49.55% | met |
+| supply current | at most 60 uA | 39.81 uA | | | met |
+| frequency at code 16 | 7.6 to 8.4 MHz at tt, 5.6 to 10.4 MHz | 7.759 MHz | 6.031 MHz | 8.904 MHz | met |
 | reference loop gain | at most 0.8 | 0.297 | 0.295 | 0.302 | met |
 | reference start from zero current | at most 5 us | 0 us | 1.00 us | 0 us | met |
 | model against transistors | within 1% | | | | no model yet |
-| stretch: drift at the worst corner | within +-0.5% | | -1.28% | | unmet |
+| stretch: drift at the worst corner | within +-0.5% | | -1.27% | | unmet |
 | stretch: period jitter, an estimate from .noise | at most 150 ps | 1710 ps | | | unmet |
 
 The unmet rows and every part not built yet are listed in `signoff/pending`. The design review, with each
