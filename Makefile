@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sizing osc test unit signoff pending trim-tt startup-tt clean
+.PHONY: all tables sizing osc test unit signoff pending trim-tt startup-tt supply-split mismatch-split clean
 
 all: tables
 
@@ -30,6 +30,14 @@ trim-tt:
 
 startup-tt:
 	signoff sim signoff/rcosc.toml startup --corner tt
+
+supply-split:
+	@mkdir -p build
+	@for corner in tt ss_cold ff_hot; do $(PYTHON) -m sizing.split supply --corner $$corner || exit 1; done | tee build/supply-split.txt
+
+mismatch-split:
+	@mkdir -p build
+	$(PYTHON) -m sizing.split mismatch | tee build/mismatch-split.txt
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@ xgm VDD VSS vc cin ph phb vtg TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rcosc_gm
 xramp VDD VSS irc irr vc cin ph phb rcosc_ramp
 xcomp VDD VSS cin icmp phr rcosc_comp
 xblank VDD VSS phr ph phb rcosc_blank
-xbuf VDD VSS ph CLK rcosc_buf
+xbuf VDD VSS ph phb CLK rcosc_buf
 
 * integrating capacitor, top plate on vc
 xcint vc VSS sky130_fd_pr__cap_mim_m3_1 w=36.5 l=36.5 $ 2.685 pF, solved by sizing.core for 7.75 MHz at tt at code 16

@@ -1,6 +1,6 @@
 * rcosc_gm: body-switched degenerated transconductor with five trim segments
 
-.subckt rcosc_gm VDD VSS VC CIN PH PHB VTG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt rcosc_gm VDDR VSS VC CIN PH PHB VTG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * transconductor in its own p-well over deep n-well
 XM1 CIN VC VS PW sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/id 16 at the 12.5 uA trip
@@ -10,12 +10,12 @@ XM1 CIN VC VS PW sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=
 * non-overlapping gates for the well and dummy switches
 * ph and phb cross near mid-supply, where both switches of a pair conduct and short vs to vss for a moment;
 * at -40 C that kick flipped the comparator back at every lower trip, so each gate waits for the other to fall
-XNA1 NA PHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum nor gate, drives two switch gates
-XNA2 PHN PHBN NA VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum nor gate
+XNA1 NA PHB VDDR VDDR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum nor gate, drives two switch gates
+XNA2 PHN PHBN NA VDDR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum nor gate
 XNA3 PHN PHB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nor gate
 XNA4 PHN PHBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nor gate
-XNB1 NB PH VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum nor gate, drives two switch gates
-XNB2 PHBN PHN NB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum nor gate
+XNB1 NB PH VDDR VDDR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum nor gate, drives two switch gates
+XNB2 PHBN PHN NB VDDR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum nor gate
 XNB3 PHBN PH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nor gate
 XNB4 PHBN PHN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nor gate
 

@@ -12,6 +12,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from thistle import measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,7 +22,7 @@ CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "s
 TARGET_MHZ = 8.0
 STOP = 3.0e-6
 SKIP = 3
-FIRST_CODES = (0, 8, 16, 24, 31)
+ENDS = (0, 16, 31)
 TEMPS = (-40, -10, 27, 55, 85)
 SUPPLY_TEMPS = (27, -40, 85)
 SUPPLIES = (1.62, 1.8, 1.98)
@@ -86,14 +88,25 @@ class Runner:
         return {point: self.done[point] for point in points}
 
 
+def predict(table, target):
+    """Code whose frequency lies nearest target, from a quadratic in the code through ln f of the codes run."""
+    codes = sorted(table)
+    fit = np.polyfit(codes, np.log([table[code] for code in codes]), min(2, len(codes) - 1))
+    guess = np.exp(np.polyval(fit, np.arange(32)))
+    return int(np.argmin(np.abs(guess - target)))
+
+
 def search(run):
-    first = run([(code, 27, 1.8) for code in FIRST_CODES])
-    table = {code: first[(code, 27, 1.8)] for code in FIRST_CODES}
-    low = max((code for code in FIRST_CODES if table[code] <= TARGET_MHZ), default=0)
-    high = min((code for code in FIRST_CODES if table[code] >= TARGET_MHZ), default=31)
-    span = range(max(0, min(low, high) - 1), min(31, max(low, high) + 1) + 1)
-    more = run([(code, 27, 1.8) for code in span])
-    table |= {code: more[(code, 27, 1.8)] for code in span}
+    """Both ends and code 16 first, then the predicted code and its neighbours, widened until 8 MHz is bracketed."""
+    table = {code: value for (code, _, _), value in run([(code, 27, 1.8) for code in ENDS]).items()}
+    centre = predict(table, TARGET_MHZ)
+    for _ in range(32):
+        wanted = [code for code in (centre - 1, centre, centre + 1) if 0 <= code <= 31 and code not in table]
+        table |= {code: value for (code, _, _), value in run([(code, 27, 1.8) for code in wanted]).items()}
+        best = min(table, key=lambda code: abs(table[code] - TARGET_MHZ))
+        if best == centre:
+            break
+        centre = best
     return table
 
 
@@ -105,6 +118,8 @@ def evaluate(run):
     by_temp = {temp: found[(code, temp, 1.8)] for temp in TEMPS}
     spreads = [measure.supply_spread({vdd: found[(code, temp, vdd)] for vdd in SUPPLIES}) for temp in SUPPLY_TEMPS]
     figures = {"trim_code": code, "trim_error_pct": error, "step_pct": step,
+               "reach_fast_pct": 100.0 * (TARGET_MHZ / table[0] - 1.0),
+               "reach_slow_pct": 100.0 * (1.0 - TARGET_MHZ / table[31]),
                "drift_pct": measure.drift(by_temp), "supply_shift_pct": max(spreads)}
     record = {"codes_mhz": table, "temps_mhz": by_temp,
               "supply_mhz": {f"{temp}C_{vdd}V": found[(code, temp, vdd)] for temp in SUPPLY_TEMPS for vdd in SUPPLIES}}
