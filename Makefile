@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sizing osc test unit signoff pending trim-tt startup-tt supply-split mismatch-split clean
+.PHONY: all tables sizing osc test unit signoff pending trim-tt startup-tt supply-split mismatch-split crossings clean
 
 all: tables
 
@@ -38,6 +38,10 @@ supply-split:
 mismatch-split:
 	@mkdir -p build
 	$(PYTHON) -m sizing.split mismatch | tee build/mismatch-split.txt
+
+crossings:
+	@mkdir -p build
+	$(PYTHON) -m sizing.crossings | tee build/crossings.txt
 
 clean:
 	rm -rf build

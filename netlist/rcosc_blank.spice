@@ -18,9 +18,9 @@ XQN Q QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 * blank delay
 XDP DA Q VDDR VDDR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter driving the delay resistor
 XDN DA Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter driving the delay resistor
-XDR DA DB VSS sky130_fd_pr__res_high_po w=0.35 l=400 $ length from sizing.blank: 6 to 15 ns of blank at every corner
+XDR DA DB VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ length from sizing.blank: 6 to 20 ns of blank on the rail at every corner
 XDC DB DB DB VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mos cap, about 34 fF
-XEP QD DB VDDR VDDR sky130_fd_pr__pfet_01v8 w=1.26 l=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three times the nmos, for a threshold near mid-supply and even blank times
+XEP QD DB VDDR VDDR sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ seven times the nmos: at 1.4 V the threshold of a 3:1 pair sits low and the two blank times part (sizing.blank)
 XEN QD DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, the slow ramp on db draws little crowbar current
 XFP NQD QD VDDR VDDR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 XFN NQD QD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter

@@ -36,8 +36,8 @@ def with_length(text, length, width=None):
     return text
 
 
-def deck(process, temp, vdd, length, width):
-    lines = ["rcosc_blank blank time", spice.header(process, PASSIVES[process], temp, vdd),
+def deck(process, temp, vdd, length, width, passives=None):
+    lines = ["rcosc_blank blank time", spice.header(process, passives or PASSIVES[process], temp, vdd),
              with_length(NETLIST.read_text(), length, width),
              "vsup vddr 0 {vdd}",
              "vin in 0 pulse(0 {vdd} 20n 0.2n 0.2n 100n 200n)",
@@ -95,6 +95,14 @@ def choose(results):
     if margin < 0:
         raise RuntimeError("no width and length give a blank time inside the window at every point")
     return best
+
+
+def current_size():
+    """Width of xep and length of the delay resistor in the netlist."""
+    text = NETLIST.read_text()
+    length = float(re.search(r"XDR DA DB VSS sky130_fd_pr__res_high_po w=0.35 l=(\S+)", text).group(1))
+    width = float(re.search(r"XEP QD DB VDDR VDDR sky130_fd_pr__pfet_01v8 w=(\S+)", text).group(1))
+    return width, length
 
 
 def report(results=None):

@@ -27,7 +27,7 @@ def expand(deck_path):
 
 
 def build(deck_path, corner="tt", temp=None, vdd=None, seed=None):
-    process, passives, corner_vdd, corner_temp = spice.CORNERS[corner]
+    process, passives, corner_vdd, corner_temp = (spice.CORNERS | spice.CROSSINGS)[corner]
     lines = expand(deck_path)
     head = spice.header(process, passives, corner_temp if temp is None else temp,
                         corner_vdd if vdd is None else vdd, seed)
@@ -39,7 +39,7 @@ def build(deck_path, corner="tt", temp=None, vdd=None, seed=None):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("deck")
-    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS | spice.CROSSINGS))
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--seed", type=int)
@@ -57,7 +57,7 @@ def main(argv=None):
     for key, value in spice.measures(log).items():
         print(f"{key} = {value:.6g}")
     if args.post:
-        vdd = args.vdd if args.vdd is not None else spice.CORNERS[args.corner][2]
+        vdd = args.vdd if args.vdd is not None else (spice.CORNERS | spice.CROSSINGS)[args.corner][2]
         environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd))
         return subprocess.run(args.post, shell=True, cwd=spice.ROOT, env=environment).returncode
     return 0

@@ -24,6 +24,14 @@ CORNERS = {
     "ff_hot": ("ff", "low", 1.98, 85),
 }
 
+# crossings of the ranges that no sign-off corner reaches, run once outside CI
+CROSSINGS = {
+    "ss_cold_high_vdd": ("ss", "high", 1.98, -40),
+    "ff_hot_low_vdd": ("ff", "low", 1.62, 85),
+    "ss_low_rc": ("ss", "low", 1.62, -40),
+    "ff_high_rc": ("ff", "high", 1.98, 85),
+}
+
 
 def header(process="tt", passives="nom", temp=27, vdd=1.8, seed=None):
     """Model lines as signoff writes them, so hand runs and sign-off use the same models."""
