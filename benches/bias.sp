@@ -4,15 +4,17 @@ rcosc_bias loop gain and start-up from zero current
 vsup vs 0 dc {vdd} pwl(0 0 10u {vdd})
 rsup vs vdd 10
 
-xbias vdd 0 irc irr icmp vtg rcosc_bias
+xbias vdd 0 irp irq icmp ireg vtg rcosc_bias
 
 * next-stage diodes, with ammeters
-vmirc lirc irc 0
-xlirc lirc lirc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vmirr lirr irr 0
-xlirr lirr lirr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vmirp lirp irp 0
+xlirp lirp lirp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vmirq lirq irq 0
+xlirq lirq lirq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vmicmp licmp icmp 0
 xlicmp licmp licmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vmireg lireg ireg 0
+xlireg lireg lireg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cvtg vtg 0 10f
 
 * loop gain probes
@@ -28,11 +30,11 @@ iprobep 0 xbias.vp dc 0 ac 0
 set num_threads=1
 * trapezoidal steps ring in the ammeter currents of this slow transient, so gear is used
 option method=gear
-save vdd xbias.vn xbias.vp vmirc#branch vmirr#branch vmicmp#branch
+save vdd xbias.vn xbias.vp vmirp#branch vmirq#branch vmicmp#branch vmireg#branch
 
 op
 let vdd_final = v(vdd)
-let iref_final = i(vmirc) + i(vmirr) + i(vmicmp)
+let iref_final = i(vmirp) + i(vmirq) + i(vmicmp) + i(vmireg)
 let vdd_level = 0.9 * vdd_final
 let iref_level = 0.9 * iref_final
 set vdd_level = $&vdd_level
@@ -53,7 +55,7 @@ end
 
 * zero-current start: uic with every node at 0 V and the supply ramp from 0 V
 tran 20n 30u 0 50n uic
-let iref = i(vmirc) + i(vmirr) + i(vmicmp)
+let iref = i(vmirp) + i(vmirq) + i(vmicmp) + i(vmireg)
 * crossing times by hand, since meas would print its own lines
 let vdd90 = -1
 let ref90 = -1

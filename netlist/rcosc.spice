@@ -1,7 +1,7 @@
 .subckt rcosc VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK
-xbias VDD VSS irc irr icmp vtg rcosc_bias
+xbias VDD VSS irp irq icmp ireg vtg rcosc_bias
 xgm VDD VSS vc cin ph phb vtg TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rcosc_gm
-xramp VDD VSS irc irr vc cin ph phb rcosc_ramp
+xramp VDD VSS irp irq vc cin ph phb rcosc_ramp
 xcomp VDD VSS cin icmp phr rcosc_comp
 xblank VDD VSS phr ph phb rcosc_blank
 xbuf VDD VSS ph CLK rcosc_buf
@@ -16,7 +16,8 @@ cwph ph VSS 5f
 cwphb phb VSS 5f
 cwphr phr VSS 2f
 cwvtg vtg VSS 6f
-cwirc irc VSS 4f
-cwirr irr VSS 4f
+cwirp irp VSS 4f
+cwirq irq VSS 4f
+cwireg ireg VSS 4f
 cwicmp icmp VSS 4f
 .ends rcosc

@@ -1,4 +1,4 @@
-.subckt rcosc_bias vdd vss irc irr icmp vtg
+.subckt rcosc_bias vdd vss irp irq icmp ireg vtg
 
 * beta multiplier
 * every mirror is cascoded and each diode takes its gate from its cascode's drain, so no unit's drain follows vdd
@@ -87,47 +87,29 @@ xcd7 dc vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.8
 xcd8 dc vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, ctat diode
 xccd vc vnc dc vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode
 
-* irc sink, 10 ptat and 6 ctat units
-xircp1 ircd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xircp2 ircd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xircp3 ircd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xircp4 ircd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xircp5 ircd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xircp6 ircd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xircp7 ircd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xircp8 ircd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xircp9 ircd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xircp10 ircd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xircc1 ircd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xircc2 ircd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xircc3 ircd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xircc4 ircd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xircc5 ircd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xircc6 ircd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirck1 irc vnc ircd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 8 units each
-xirck2 irc vnc ircd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 8 units each
+* ptat sink of the ramp's ptat diode, 8 ptat and 0 ctat units
+xirpp1 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xirpp2 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xirpp3 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xirpp4 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xirpp5 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xirpp6 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xirpp7 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xirpp8 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xirpk1 irp vnc irpd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 8 units each
 
-* irr sink, 9 ptat and 7 ctat units
-xirrp1 irrd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirrp2 irrd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirrp3 irrd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirrp4 irrd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirrp5 irrd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirrp6 irrd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirrp7 irrd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirrp8 irrd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirrp9 irrd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirrc1 irrd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirrc2 irrd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirrc3 irrd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirrc4 irrd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirrc5 irrd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirrc6 irrd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirrc7 irrd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirrk1 irr vnc irrd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 8 units each
-xirrk2 irr vnc irrd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 8 units each
+* ctat sink of the ramp's ctat diode, 0 ptat and 8 ctat units
+xirqc1 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xirqc2 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xirqc3 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xirqc4 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xirqc5 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xirqc6 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xirqc7 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xirqc8 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xirqk1 irq vnc irqd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 8 units each
 
-* icmp sink, 5 ptat and 11 ctat units
+* comparator bias, 5 ptat and 11 ctat units
 xicmpp1 icmpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
 xicmpp2 icmpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
 xicmpp3 icmpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
@@ -146,6 +128,23 @@ xicmpc10 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885
 xicmpc11 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
 xicmpk1 icmp vnc icmpd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 8 units each
 xicmpk2 icmp vnc icmpd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 8 units each
+
+* regulator bias, 13 ptat and 0 ctat units
+xiregp1 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xiregp2 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xiregp3 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xiregp4 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xiregp5 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xiregp6 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xiregp7 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xiregp8 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xiregp9 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xiregp10 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xiregp11 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xiregp12 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xiregp13 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xiregk1 ireg vnc iregd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 6.5 units each
+xiregk2 ireg vnc iregd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 6.5 units each
 
 * gate drive level
 xpt1 vtg vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ ptat feed of the stack

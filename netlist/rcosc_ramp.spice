@@ -1,97 +1,196 @@
-* rcosc_ramp: charge, discharge and reference current sources with their steering switches
+.subckt rcosc_ramp VDD VSS IRP IRQ VC CIN PH PHB
 
-.subckt rcosc_ramp VDD VSS IRC IRR VC CIN PH PHB
+* pmos array, one row, common centroid between end dummies
+* D R R C F R R R R R C F R R P Q R R R C F R R R R R C F R R R' R' R R R F C R R R R R F C R R R Q P R R F C R R R R R F C R R D
+* P ptat diode, Q ctat diode, R i_r, C i_c, F i_d feed, ' odd width, D dummy
+* i_r 22 ptat and 17 ctat units and one odd pair 1.59/1.59 um, i_c 5 ptat and 3 ctat units, i_d feed 5 ptat and 3 ctat units
+XPD0A PD0S1 VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ dummy
+XPD0B VDD VDD PD0S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA1A PA1S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA1B XR GP PA1S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA2A PA2S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA2B XR IRQ PA2S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA3A PA3S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_c ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA3B XC GP PA3S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA4A PA4S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_d feed ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA4B XF GP PA4S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA5A PA5S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA5B XR GP PA5S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA6A PA6S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA6B XR IRQ PA6S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA7A PA7S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA7B XR GP PA7S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA8A PA8S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA8B XR IRQ PA8S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA9A PA9S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA9B XR GP PA9S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA10A PA10S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_c ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA10B XC IRQ PA10S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA11A PA11S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_d feed ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA11B XF IRQ PA11S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA12A PA12S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA12B XR IRQ PA12S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA13A PA13S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA13B XR GP PA13S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA14A PA14S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ ptat diode unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA14B XP GP PA14S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA15A PA15S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ ctat diode unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA15B XQ IRQ PA15S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA16A PA16S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA16B XR GP PA16S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA17A PA17S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA17B XR IRQ PA17S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA18A PA18S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA18B XR GP PA18S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA19A PA19S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_c ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA19B XC GP PA19S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA20A PA20S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_d feed ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA20B XF GP PA20S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA21A PA21S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA21B XR IRQ PA21S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA22A PA22S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA22B XR GP PA22S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA23A PA23S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA23B XR IRQ PA23S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA24A PA24S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA24B XR GP PA24S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA25A PA25S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA25B XR GP PA25S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA26A PA26S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_c ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA26B XC IRQ PA26S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA27A PA27S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_d feed ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA27B XF IRQ PA27S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA28A PA28S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA28B XR IRQ PA28S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA29A PA29S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA29B XR GP PA29S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA30A PA30S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.59 l=10.75 ad=0.4611 as=0.4611 pd=3.76 ps=3.76 $ i_r, odd width sets the ctat share
+XPA30B XR IRQ PA30S1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.59 l=10.75 ad=0.4611 as=0.4611 pd=3.76 ps=3.76 $ stacked for a longer gate
+XPA31A PA31S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.59 l=10.75 ad=0.4611 as=0.4611 pd=3.76 ps=3.76 $ i_r, odd width sets the ctat share
+XPA31B XR GP PA31S1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.59 l=10.75 ad=0.4611 as=0.4611 pd=3.76 ps=3.76 $ stacked for a longer gate
+XPA32A PA32S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA32B XR IRQ PA32S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA33A PA33S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA33B XR GP PA33S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA34A PA34S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA34B XR IRQ PA34S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA35A PA35S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_d feed ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA35B XF GP PA35S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA36A PA36S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_c ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA36B XC GP PA36S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA37A PA37S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA37B XR GP PA37S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA38A PA38S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA38B XR IRQ PA38S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA39A PA39S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA39B XR GP PA39S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA40A PA40S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA40B XR GP PA40S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA41A PA41S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA41B XR IRQ PA41S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA42A PA42S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_d feed ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA42B XF GP PA42S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA43A PA43S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_c ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA43B XC GP PA43S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA44A PA44S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA44B XR GP PA44S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA45A PA45S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA45B XR IRQ PA45S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA46A PA46S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA46B XR GP PA46S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA47A PA47S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ ctat diode unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA47B XQ IRQ PA47S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA48A PA48S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ ptat diode unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA48B XP GP PA48S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA49A PA49S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA49B XR IRQ PA49S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA50A PA50S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA50B XR GP PA50S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA51A PA51S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_d feed ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA51B XF IRQ PA51S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA52A PA52S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_c ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA52B XC IRQ PA52S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA53A PA53S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA53B XR GP PA53S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA54A PA54S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA54B XR IRQ PA54S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA55A PA55S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA55B XR GP PA55S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA56A PA56S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA56B XR IRQ PA56S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA57A PA57S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA57B XR GP PA57S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA58A PA58S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_d feed ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA58B XF GP PA58S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA59A PA59S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_c ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA59B XC GP PA59S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA60A PA60S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA60B XR IRQ PA60S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA61A PA61S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA61B XR GP PA61S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPD1A PD1S1 VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ dummy
+XPD1B VDD VDD PD1S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 
-* charge array, 0.625 uA self-cascoded units on the irc diode
-* each unit is a long lower device under a cascode of four times its w/l, both gates on the diode, so no cascode bias is needed
-* order from one end: dummy, dump, idref, ic, ref, ic, ref... common centroid, dummy
-XPCD0A VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy
-XPCD0B VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy
-XPC0A XB IRC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dump bias, l=4 at gm/id about 8
-XPC0B DUMP IRC XB VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
-XPC1A XB IRC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dump bias, l=4 at gm/id about 8
-XPC1B DUMP IRC XB VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
-XPC2A XN IRC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ i_d reference, l=4 at gm/id about 8
-XPC2B NR IRC XN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
-XPC3A XC IRC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ i_c, l=4 at gm/id about 8
-XPC3B PC IRC XC VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
-XPC4A XR IRC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ irc diode, l=4 at gm/id about 8
-XPC4B IRC IRC XR VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
-XPC5A XC IRC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ i_c, l=4 at gm/id about 8
-XPC5B PC IRC XC VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
-XPC6A XB IRC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dump bias, l=4 at gm/id about 8
-XPC6B DUMP IRC XB VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
-XPC7A XC IRC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ i_c, l=4 at gm/id about 8
-XPC7B PC IRC XC VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
-XPC8A XR IRC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ irc diode, l=4 at gm/id about 8
-XPC8B IRC IRC XR VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
-XPC9A XC IRC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ i_c, l=4 at gm/id about 8
-XPC9B PC IRC XC VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
-XPC10A XN IRC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ i_d reference, l=4 at gm/id about 8
-XPC10B NR IRC XN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
-XPC11A XB IRC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dump bias, l=4 at gm/id about 8
-XPC11B DUMP IRC XB VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
-XPC12A XB IRC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dump bias, l=4 at gm/id about 8
-XPC12B DUMP IRC XB VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
-XPCD1A VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy
-XPCD1B VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy
+* pmos cascodes on one gate, the ptat diode's drain less its current times the gate resistor
+* the i_r cascode keeps the array's drain off cin
+XPKR CIN IRP XR VDD sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 ad=0.609 as=1.218 pd=4.78 ps=8.98 $ i_r cascode, small drain on cin
+XPKC PC IRP XC VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ i_c cascode, the density of the i_r one
+XPKF NR IRP XF VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ i_d feed cascode, as the i_c one
+XPKP GP IRP XP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ptat diode cascode
+XPKQ IRQ IRP XQ VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ctat diode cascode
+XRG1 GP RG1 VSS sky130_fd_pr__res_high_po w=0.35 l=79.32 $ 0.2 V at the ptat diode current sets the units' v_sd
+XRG2 RG1 RG2 VSS sky130_fd_pr__res_high_po w=0.35 l=79.32 $ 0.2 V at the ptat diode current sets the units' v_sd
+XRG3 RG2 RG3 VSS sky130_fd_pr__res_high_po w=0.35 l=79.32 $ 0.2 V at the ptat diode current sets the units' v_sd
+XRG4 RG3 IRP VSS sky130_fd_pr__res_high_po w=0.35 l=79.32 $ 0.2 V at the ptat diode current sets the units' v_sd
 
-* reference array, 1.25 uA self-cascoded units on the irr diode, ten into cin
-XPRD0A VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy
-XPRD0B VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy
-XPR0A XI IRR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i_r, l=4 at gm/id about 8
-XPR0B CIN IRR XI VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
-XPR1A XI IRR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i_r, l=4 at gm/id about 8
-XPR1B CIN IRR XI VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
-XPR2A XI IRR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i_r, l=4 at gm/id about 8
-XPR2B CIN IRR XI VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
-XPR3A XI IRR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i_r, l=4 at gm/id about 8
-XPR3B CIN IRR XI VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
-XPR4A XI IRR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i_r, l=4 at gm/id about 8
-XPR4B CIN IRR XI VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
-XPR5A XRR IRR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ irr diode, l=4 at gm/id about 8
-XPR5B IRR IRR XRR VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
-XPR6A XI IRR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i_r, l=4 at gm/id about 8
-XPR6B CIN IRR XI VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
-XPR7A XI IRR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i_r, l=4 at gm/id about 8
-XPR7B CIN IRR XI VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
-XPR8A XI IRR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i_r, l=4 at gm/id about 8
-XPR8B CIN IRR XI VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
-XPR9A XI IRR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i_r, l=4 at gm/id about 8
-XPR9B CIN IRR XI VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
-XPR10A XI IRR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i_r, l=4 at gm/id about 8
-XPR10B CIN IRR XI VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
-XPRD1A VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy
-XPRD1B VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy
+* discharge mirror, nfet_01v8 units under nfet_01v8_lvt cascodes on the same gate
+* order: dummy, out, diode, out, diode, diode, out, diode, out, dummy
+XND0A ND0S1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ dummy
+XND0B ND0S2 VSS ND0S1 VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ stacked for a longer gate
+XND0C VSS VSS ND0S2 VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ stacked for a longer gate
+XNA1A NA1S1 NR VSS VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ i_d, gm/id 8 at ss, -40 C, area from the pair mismatch
+XNA1B NA1S2 NR NA1S1 VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ stacked for a longer gate
+XNA1C YD NR NA1S2 VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ stacked for a longer gate
+XNA2A NA2S1 NR VSS VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ i_d diode, gm/id 8 at ss, -40 C, area from the pair mismatch
+XNA2B NA2S2 NR NA2S1 VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ stacked for a longer gate
+XNA2C YR NR NA2S2 VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ stacked for a longer gate
+XNA3A NA3S1 NR VSS VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ i_d, gm/id 8 at ss, -40 C, area from the pair mismatch
+XNA3B NA3S2 NR NA3S1 VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ stacked for a longer gate
+XNA3C YD NR NA3S2 VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ stacked for a longer gate
+XNA4A NA4S1 NR VSS VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ i_d diode, gm/id 8 at ss, -40 C, area from the pair mismatch
+XNA4B NA4S2 NR NA4S1 VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ stacked for a longer gate
+XNA4C YR NR NA4S2 VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ stacked for a longer gate
+XNA5A NA5S1 NR VSS VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ i_d diode, gm/id 8 at ss, -40 C, area from the pair mismatch
+XNA5B NA5S2 NR NA5S1 VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ stacked for a longer gate
+XNA5C YR NR NA5S2 VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ stacked for a longer gate
+XNA6A NA6S1 NR VSS VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ i_d, gm/id 8 at ss, -40 C, area from the pair mismatch
+XNA6B NA6S2 NR NA6S1 VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ stacked for a longer gate
+XNA6C YD NR NA6S2 VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ stacked for a longer gate
+XNA7A NA7S1 NR VSS VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ i_d diode, gm/id 8 at ss, -40 C, area from the pair mismatch
+XNA7B NA7S2 NR NA7S1 VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ stacked for a longer gate
+XNA7C YR NR NA7S2 VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ stacked for a longer gate
+XNA8A NA8S1 NR VSS VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ i_d, gm/id 8 at ss, -40 C, area from the pair mismatch
+XNA8B NA8S2 NR NA8S1 VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ stacked for a longer gate
+XNA8C YD NR NA8S2 VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ stacked for a longer gate
+XND1A ND1S1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ dummy
+XND1B ND1S2 VSS ND1S1 VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ stacked for a longer gate
+XND1C VSS VSS ND1S2 VSS sky130_fd_pr__nfet_01v8 w=2.54 l=13.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66 $ stacked for a longer gate
+XNKR NR NR YR VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode cascode, its lower threshold leaves the units their v_ds
+XNKV VC NR YV VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ i_d cascode to vc
+XNKM DUMP NR YM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ i_d cascode to the dump node
 
-* discharge mirror, 0.625 uA self-cascoded nmos units
-XND0A VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy
-XND0B VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy
-XN0A YD NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ i_d, l=4 at gm/id about 11
-XN0B ND NR YD VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
-XN1A YR NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ i_d diode, l=4 at gm/id about 11
-XN1B NR NR YR VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
-XN2A YD NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ i_d, l=4 at gm/id about 11
-XN2B ND NR YD VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
-XN3A YD NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ i_d, l=4 at gm/id about 11
-XN3B ND NR YD VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
-XN4A YR NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ i_d diode, l=4 at gm/id about 11
-XN4B NR NR YR VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
-XN5A YD NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ i_d, l=4 at gm/id about 11
-XN5B ND NR YD VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
-XND1A VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy
-XND1B VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy
-
-* steering switches and half-size dummies on vc
-XSC0 VC PHB PC VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=0.35 halves the charge it injects against a minimum device
-XSC1 DUMP PH PC VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steers i_c into the dump node, same as xsc0
-XSCD VC PH VC VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half-size dummy, cancels xsc0's channel charge
-XSD0 VC PHB ND VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ small, i_d only needs a few hundred mV of headroom
-XSD1 DUMP PH ND VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ steers i_d from the dump node, same as xsd0
-XSDD VC PH VC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half-size dummy, cancels xsd0's channel charge
+* steering
+* the i_d switches sit under their cascodes, where a gate at vddr still turns them fully on
+XSC0 VC PHB PC VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=0.35 halves the charge it injects
+XSC1 DUMP PH PC VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steers i_c into the dump node
+XSCD VC PH VC VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half-size dummy, cancels xsc0's charge
+XSD0 YV PHB YD VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, carries i_d at a low v_ds
+XSD1 YM PH YD VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ steers i_d from the dump node
+XSDD YV PH YV VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half-size dummy, cancels xsd0's charge
 
 * dump replica
-* the bias is 0.625 uA above i_d so the diode never starves while i_d is drawn from it
-XMR DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one discharge unit, holds the dump node near mid-swing
+* the bias is one unit above i_d so the diode never starves while i_d is drawn from it
+XPB DUMP GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.99 l=6 ad=2.317 as=2.317 pd=16.56 ps=16.56 $ 9 units' w/l on a short gate, unmatched
+XNMR DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the dump node near mid-swing
 
 .ends rcosc_ramp

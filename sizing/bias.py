@@ -16,13 +16,13 @@ from sizing.tables import device_table, lookup
 NETLIST = spice.ROOT / "netlist" / "rcosc_bias.spice"
 RUNS = spice.BUILD / "bias" / "sizing"
 
-OUTPUT_CURRENT = 1.25e-6
-UNITS_PER_OUTPUT = 16
-UNIT_CURRENT = OUTPUT_CURRENT / UNITS_PER_OUTPUT
+UNIT_CURRENT = 1.25e-6 / 16
 
-# ptat units of each output; the rest of its 16 units are ctat
-PTAT_UNITS = {"IRR": 9, "IRC": 10, "ICMP": 5}
-OUTPUTS = ("IRC", "IRR", "ICMP")
+# units of each output sink and how many of them are ptat; the rest are ctat
+OUTPUT_UNITS = {"IRP": 8, "IRQ": 8, "ICMP": 16, "IREG": 13}
+PTAT_UNITS = {"IRP": 8, "IRQ": 0, "ICMP": 5, "IREG": 13}
+OUTPUTS = ("IRP", "IRQ", "ICMP", "IREG")
+REGULATOR_LOAD = "sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 
 CORE_UNITS = 8            # nmos units in the ptat diode, and in the ctat diode
 CORE_RATIO = 16           # beta multiplier device ratio K
@@ -192,7 +192,7 @@ def netlist(sizes):
     unit = sizes["unit"]
     pmos = sizes["pmos"]
     ncascode, pcascode = sizes["ncascode"], sizes["pcascode"]
-    lines = [".subckt rcosc_bias vdd vss irc irr icmp vtg", "", "* beta multiplier",
+    lines = [".subckt rcosc_bias vdd vss irp irq icmp ireg vtg", "", "* beta multiplier",
              "* every mirror is cascoded and each diode takes its gate from its cascode's drain, "
              "so no unit's drain follows vdd"]
     for index in range(1, CORE_UNITS // PMOS_UNIT_SHARE + 1):
@@ -241,17 +241,20 @@ def netlist(sizes):
         lines.append(fet(f"cd{index}", "dc", "vc", "vss", "vss", *unit, "nmos unit, ctat diode"))
     lines.append(fet("ccd", "vc", "vnc", "dc", "vss", *ncascode, "nmos cascode"))
 
+    titles = {"IRP": "ptat sink of the ramp's ptat diode", "IRQ": "ctat sink of the ramp's ctat diode",
+              "ICMP": "comparator bias", "IREG": "regulator bias"}
     for port in OUTPUTS:
         name = port.lower()
-        ptat = PTAT_UNITS[port]
-        lines += ["", f"* {name} sink, {ptat} ptat and {UNITS_PER_OUTPUT - ptat} ctat units"]
+        ptat, count = PTAT_UNITS[port], OUTPUT_UNITS[port]
+        lines += ["", f"* {titles[port]}, {ptat} ptat and {count - ptat} ctat units"]
         for index in range(1, ptat + 1):
             lines.append(fet(f"{name}p{index}", f"{name}d", "vn", "vss", "vss", *unit, "ptat unit"))
-        for index in range(1, UNITS_PER_OUTPUT - ptat + 1):
+        for index in range(1, count - ptat + 1):
             lines.append(fet(f"{name}c{index}", f"{name}d", "vc", "vss", "vss", *unit, "ctat unit"))
-        for index in range(1, UNITS_PER_OUTPUT // CASCODE_SHARE + 1):
+        cascodes = math.ceil(count / CASCODE_SHARE)
+        for index in range(1, cascodes + 1):
             lines.append(fet(f"{name}k{index}", name, "vnc", f"{name}d", "vss", *ncascode,
-                             f"nmos cascode, {CASCODE_SHARE} units each"))
+                             f"nmos cascode, {count / cascodes:g} units each"))
 
     lines += ["", "* gate drive level"]
     for index in range(1, FEED_UNITS + 1):
@@ -274,10 +277,10 @@ def netlist(sizes):
 def bench(vdd_value, body):
     """Block with its real loads: one diode-connected pfet_01v8_lvt per output."""
     lines = [f"vsup vs 0 dc {vdd_value}", "rsup vs vdd 10",
-             "xbias vdd 0 irc irr icmp vtg rcosc_bias"]
-    for port in ("irc", "irr", "icmp"):
+             "xbias vdd 0 irp irq icmp ireg vtg rcosc_bias"]
+    for port in ("irp", "irq", "icmp", "ireg"):
         lines.append(f"vm{port} l{port} {port} 0")
-        lines.append(f"xl{port} l{port} l{port} vdd vdd {LOAD}")
+        lines.append(f"xl{port} l{port} l{port} vdd vdd {REGULATOR_LOAD if port == 'ireg' else LOAD}")
     return "\n".join(lines) + "\n" + body
 
 
@@ -289,7 +292,7 @@ def deck(text, process, temp, vdd_value, netlist_text):
 OPERATING = """.control
 set num_threads=1
 op
-print i(vmirc) i(vmirr) i(vmicmp) v(vtg) v(xbias.vn) v(xbias.vc)
+print i(vmirp) i(vmirq) i(vmicmp) i(vmireg) v(vtg) v(xbias.vn) v(xbias.vc)
 .endc
 """
 
@@ -307,11 +310,11 @@ def refine(limit=6):
         sizes = size(rb, rc)
         text = netlist(sizes)
         probe = (".control\nset num_threads=1\nop\n"
-                 "print @m.xbias.xircp1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xircc1.msky130_fd_pr__nfet_01v8[id]\n"
+                 "print @m.xbias.xirpp1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xirqc1.msky130_fd_pr__nfet_01v8[id]\n"
                  ".endc\n")
         found = printed(spice.run(deck(probe, "tt", 27, 1.8, text), RUNS / "refine"))
-        ptat = found["@m.xbias.xircp1.msky130_fd_pr__nfet_01v8[id]"]
-        ctat = found["@m.xbias.xircc1.msky130_fd_pr__nfet_01v8[id]"]
+        ptat = found["@m.xbias.xirpp1.msky130_fd_pr__nfet_01v8[id]"]
+        ctat = found["@m.xbias.xirqc1.msky130_fd_pr__nfet_01v8[id]"]
         rb, rc = sizes["rb"][0] * ptat / UNIT_CURRENT, sizes["rc"][0] * ctat / UNIT_CURRENT
         if abs(ptat / UNIT_CURRENT - 1) < 0.003 and abs(ctat / UNIT_CURRENT - 1) < 0.003:
             return sizes, step + 1
@@ -335,7 +338,7 @@ SUPPLY_CORNERS = (("tt", 27), ("ss", -40), ("ss", 27), ("ff", 85), ("ff", 27))
 SWEEP = """.control
 set num_threads=1
 dc vsup 1.62 1.98 0.18
-print i(vmirc) i(vmirr) i(vmicmp) v(vtg)
+print i(vmirp) i(vmirq) i(vmicmp) i(vmireg) v(vtg)
 .endc
 """
 
@@ -351,11 +354,11 @@ def supply(netlist_text):
             fields = line.split()
             if len(fields) >= 3 and fields[0].isdigit():
                 columns.setdefault(int(fields[0]), []).extend(float(field) for field in fields[2:])
-        if sorted(columns) != [0, 1, 2] or any(len(values) != 4 for values in columns.values()):
+        if sorted(columns) != [0, 1, 2] or any(len(values) != 5 for values in columns.values()):
             raise spice.SpiceError(f"supply sweep at {corner} printed no complete table")
         low, middle, high = (columns[index] for index in range(3))
         shifts = {port: 100 * (high[index] - low[index]) / middle[index] for index, port in enumerate(OUTPUTS)}
-        shifts["vtg"] = high[3] - low[3]
+        shifts["vtg"] = high[4] - low[4]
         rows.append((corner, shifts))
     return rows
 
@@ -383,12 +386,14 @@ HEADROOM = (
     ("  cascode", "qcm", "pfet_01v8_lvt"),
     ("ctat nmos diode", "cd1", "nfet_01v8"),
     ("  cascode", "ccd", "nfet_01v8_lvt"),
-    ("irc sink", "ircp1", "nfet_01v8"),
-    ("  cascode", "irck1", "nfet_01v8_lvt"),
-    ("irr sink", "irrp1", "nfet_01v8"),
-    ("  cascode", "irrk1", "nfet_01v8_lvt"),
+    ("irp sink", "irpp1", "nfet_01v8"),
+    ("  cascode", "irpk1", "nfet_01v8_lvt"),
+    ("irq sink", "irqc1", "nfet_01v8"),
+    ("  cascode", "irqk1", "nfet_01v8_lvt"),
     ("icmp sink", "icmpp1", "nfet_01v8"),
     ("  cascode", "icmpk1", "nfet_01v8_lvt"),
+    ("ireg sink", "iregp1", "nfet_01v8"),
+    ("  cascode", "iregk1", "nfet_01v8_lvt"),
     ("vtg feed", "pt1", "pfet_01v8_lvt"),
     ("vtg upper diode", "tu", "nfet_01v8_lvt"),
     ("vtg lower diode", "tl", "nfet_01v8"),
@@ -414,7 +419,7 @@ SETTLE = """.control
 set num_threads=1
 option method=gear
 tran 20n {stop}u 0 20n
-let iref = i(vmirc) + i(vmirr) + i(vmicmp)
+let iref = i(vmirp) + i(vmirq) + i(vmicmp) + i(vmireg)
 meas tran final avg iref from={settled}u to={stop}u
 meas tran isupply avg i(vsup) from={settled}u to={stop}u
 let band = abs(iref - final) - 0.02 * final
@@ -471,7 +476,7 @@ def report():
                    f"{steps} ngspice steps)")
     out.append(f"compensation at cb: {estimates['compensation'] * 1e15:.0f} fF wanted")
     out.append("unit mix per output (ptat/ctat): " + ", ".join(
-        f"{port} {PTAT_UNITS[port]}/{UNITS_PER_OUTPUT - PTAT_UNITS[port]}" for port in OUTPUTS))
+        f"{port} {PTAT_UNITS[port]}/{OUTPUT_UNITS[port] - PTAT_UNITS[port]}" for port in OUTPUTS))
 
     # temperature coefficients
     jobs, keys = [], []
