@@ -1,35 +1,40 @@
-.subckt rcosc_comp VDD VSS CIN ICMP PH
-* bias
-XPB ICMP ICMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ icmp diode, long for matching
-XPBM NB ICMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one icmp into the nmos diode
+.subckt rcosc_comp VDDR VSS CIN ICMP PHR
+
+* bias from icmp
+XPB ICMP ICMP VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ icmp diode, long for matching
+XPBN NB ICMP VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one icmp unit into the nmos diode
 XNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nmos unit diode
+
 * transimpedance input
-XP1 X CIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ short for a small cin load
-XN1A X NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, two from the fixture sweep
-XN1B X NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XRF X CIN VSS sky130_fd_pr__res_high_po w=0.35 l=60 $ transimpedance, sets the cin swing
+* cin sits one nmos v_gs above vss, so its level does not follow vddr; the snap pair senses the drop
+* across xrf, so the offset of xn1 does not reach the trip current
+XPLA X ICMP VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ load unit
+XPLB X ICMP VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ load unit
+XN1 X CIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 6 ua/um keeps cin above 0.65 v at ff, 85 c with 1 ff of gate
+XRF X CIN VSS sky130_fd_pr__res_high_po w=0.35 l=150 $ about 150 kohm; longer loads cin with its own plate capacitance
+
 * snap stage
-XNA A X T VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair
-XNBB B CIN T VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair
-XNTA T NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit, three units slew a and b
+XNA A X T VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair, 0.5 um2 within the cin budget
+XNBB B CIN T VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair, 0.5 um2 within the cin budget
+XNTA T NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
 XNTB T NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XNTC T NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XPDA A A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow loads keep a and b light
-XPCA A B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ equal to the diode
-XPDB B B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow loads keep a and b light
-XPCB B A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ equal to the diode
-* a cross-coupled pair wider than the diodes adds hysteresis that the slow input ramp must overcome,
-* and at 1.2 and 1.5 times the diode width both edges lengthened by 1.7 to 4.5 ns at tt
+XPDA A A VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode load
+XPCA A B VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the diode, no hysteresis
+XPDB B B VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode load
+XPCB B A VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the diode, no hysteresis
+* a cross-coupled pair near the diode width raises the gain but slows a and b by as much, and at
+* 0.75 of the diode both delays grew at tt in the trip fixture
+
 * rail-to-rail output
-XP3 Z B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-up, one load width
-XP4 D1 A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as xp3, so the edges match
-XN4 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror diode
-XN5 Z D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one to one pull-down
+* short devices keep z at a low impedance: with l=0.5 on both sides z lagged the ramp by about 5 ns
+XP3 Z B VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ pull-up
+XP4 D1 A VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ same as xp3, so the edges match
+XN4 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror diode
+XN5 Z D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one to one pull-down
+
 * inverters
-* one output only: with a second output zb from the snap stage, z and zb both hung near mid-supply at the
-* low trip at ff, 85 C and the loop stalled there for up to 250 ns; the blank cell makes phb
-XI1P ZN Z VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum load on z
-XI1N ZN Z VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum load on z
-XI2P PH ZN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the blank cell's input
-XI2N PH ZN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the blank cell's input
+XI1P ZN Z VDDR VDDR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum load on z
+XI1N ZN Z VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on z
+XI2P PHR ZN VDDR VDDR sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the blank cell's input
+XI2N PHR ZN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the blank cell's input
 .ends rcosc_comp

@@ -1,10 +1,13 @@
 rcosc_comp delay in the running core loop
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* supply through its source resistance, comparator on its own ammeter
+* supplies through their source resistance; the decision path sits on vddr, the comparator on its own ammeter
+.param vddr=1.42
 vsup sup 0 {vdd}
 rsup sup vdd 10
-vicmp vdd vddc 0
+vrail rail 0 {vddr}
+rrail rail vddr 10
+vicmp vddr vddc 0
 vlogic logic 0 {vdd}
 
 * code 16 from kit inverters
@@ -16,12 +19,12 @@ xt0 logic 0 0 logic logic t0 sky130_fd_sc_hd__inv_1
 
 * core with cin split into the transconductor and reference sides
 xbias vdd 0 irc irr icmp vtg rcosc_bias
-xgm vdd 0 vc cinm ph phb vtg t4 t3 t2 t1 t0 rcosc_gm
+xgm vddr 0 vc cinm ph phb vtg t4 t3 t2 t1 t0 rcosc_gm
 xramp vdd 0 irc irr vc cinr ph phb rcosc_ramp
 vm1 cin cinm 0
 vmr cinr cin 0
 xcomp vddc 0 cin icmp phr rcosc_comp
-xblank vdd 0 phr ph phb rcosc_blank
+xblank vddr 0 phr ph phb rcosc_blank
 xcint vc 0 sky130_fd_pr__cap_mim_m3_1 w=36.5 l=36.5
 
 * clock buffer, counter pin and wire loads
@@ -114,6 +117,15 @@ let tph_ns = tph_sum/4*1e9
 let tpl_ns = tpl_sum/4*1e9
 let share_pct = 200*(tph_ns + tpl_ns)*1e-9/period
 
+* slope of the excess current through its zero in each direction
+let excess = i(vm1) - i(vmr)
+meas tran up_zero when excess=0 rise=5
+meas tran up_before find excess at=$&up_zero-2n
+meas tran down_zero when excess=0 fall=5
+meas tran down_before find excess at=$&down_zero-2n
+let slope_up_na_ns = -up_before*1e9/2
+let slope_down_na_ns = down_before*1e9/2
+
 * cin against its level at the static trip
 meas tran idd avg i(vicmp) from=$&t_first to=$&t_last
 let idd_ua = idd*1e6
@@ -133,5 +145,7 @@ echo "freq_mhz = $&freq_mhz"
 echo "period_spread_ns = $&period_spread_ns"
 echo "share_pct = $&share_pct"
 echo "vc_swing_mv = $&swing_mv"
+echo "slope_up_na_ns = $&slope_up_na_ns"
+echo "slope_down_na_ns = $&slope_down_na_ns"
 .endc
 .end
