@@ -117,14 +117,18 @@ let tph_ns = tph_sum/4*1e9
 let tpl_ns = tpl_sum/4*1e9
 let share_pct = 200*(tph_ns + tpl_ns)*1e-9/period
 
-* slope of the excess current through its zero in each direction
+* slope of the excess current before the last threshold crossing of vc in each direction
 let excess = i(vm1) - i(vmr)
-meas tran up_zero when excess=0 rise=5
-meas tran up_before find excess at=$&up_zero-2n
-meas tran down_zero when excess=0 fall=5
-meas tran down_before find excess at=$&down_zero-2n
-let slope_up_na_ns = -up_before*1e9/2
-let slope_down_na_ns = down_before*1e9/2
+let up_early = $vc_up - 6e-9
+let up_late = $vc_up - 1e-9
+meas tran up_a find excess at=$&up_early
+meas tran up_b find excess at=$&up_late
+let down_early = $vc_down - 6e-9
+let down_late = $vc_down - 1e-9
+meas tran down_a find excess at=$&down_early
+meas tran down_b find excess at=$&down_late
+let slope_up_na_ns = (up_b - up_a)*1e9/5
+let slope_down_na_ns = (down_a - down_b)*1e9/5
 
 * cin against its level at the static trip
 meas tran idd avg i(vicmp) from=$&t_first to=$&t_last

@@ -41,7 +41,7 @@ option method=gear
 
 * static trip, up and down
 save v(phr) v(cin) v(xcomp.x) v(vddr) v(dcx)
-dc vdcx -0.3 0.3 0.001
+dc vdcx -1 1 0.002
 let halfv = 0.5*mean(v(vddr))
 set half = $&halfv
 meas dc trip_up find v(dcx) when v(phr)=$half fall=1
@@ -49,7 +49,7 @@ meas dc cin_level find v(cin) when v(phr)=$half fall=1
 meas dc x_level find v(xcomp.x) when v(phr)=$half fall=1
 set trip_up = $&trip_up
 echo "trip_up_ua = $trip_up"
-dc vdcx 0.3 -0.3 -0.001
+dc vdcx 1 -1 -0.002
 let halfv = 0.5*mean(v(vddr))
 set half = $&halfv
 meas dc trip_down find v(dcx) when v(phr)=$half rise=1
@@ -62,7 +62,7 @@ echo "offset_na = $&offset_na"
 * running ramp
 alter ven dc=1
 save v(phr) v(cin) v(ex) v(vddr) i(vicmp)
-tran 10p 600n
+tran 10p 900n
 let halfv = 0.5*mean(v(vddr))
 set half = $&halfv
 let tph_sum = 0
