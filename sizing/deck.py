@@ -11,7 +11,7 @@ from pathlib import Path
 
 from sizing import spice
 
-LEAVES = ["rcosc_bias", "rcosc_gm", "rcosc_comp", "rcosc_blank", "rcosc_ramp", "rcosc_buf"]
+LEAVES = ["rcosc_bias", "rcosc_gm", "rcosc_comp", "rcosc_blank", "rcosc_ramp", "rcosc_buf", "rcosc_reg"]
 
 
 def expand(deck_path):
