@@ -13,11 +13,11 @@ bptat ptat 0 v = 0.1 * (temper + 273.15) / 300.15
 vsense ptat rb 0
 xrb rb 0 0 sky130_fd_pr__res_high_po w=0.35 l=99.14
 fbias 0 bdt vsense 1
-xbdc bdt bk bd 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbdc bdt bk bd 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbd bd bdt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbm bc bdt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbc ireg_m bk bc 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vbk bks 0 0.85
+xbc ireg_m bk bc 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vbk bks 0 0.9
 rbk bks bk 1k
 vmireg ireg_m ireg 0
 

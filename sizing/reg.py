@@ -22,22 +22,22 @@ UNIT = 0.25e-6                # one bias unit; IREG is four units
 INPUT_UNITS = 4
 REFERENCE_UNITS = 4           # current through R_REF
 SHIFT_UNITS = 1               # level shift diode and its nmos feed
-TAIL_UNITS = 1                # amplifier tail
+TAIL_UNITS = 2                # amplifier tail
 LOAD_MIN, LOAD_MAX = 3e-6, 15e-6
 SPIKE_CHARGE = 150e-15        # largest charge the logic takes from VDDR at one trip
-DROOP_LIMIT = 0.015           # droop per spike on the rail capacitor
+DROOP_LIMIT = 0.025           # droop per spike on the rail capacitor
 MOSCAP_DENSITY = 8.4e-15      # inverted nfet_01v8 gate capacitance per um2
 MIM_DENSITY, MIM_OFFSET = 2.0e-15, 0.15
-CASCODE_DROP = 0.2           # I_REG times R_C at tt, 27 C: the drain-source voltage of each bias unit
+CASCODE_DROP = 0.3           # I_REG times R_C at tt, 27 C: the drain-source voltage of each bias unit
 GATE_RESISTOR = 10e3          # between amplifier output and pass gate; the stability bench breaks the loop here
 PHASE_TARGET_FACTOR = 2.5     # unity-gain frequency this far below the output pole at the smallest load
 
 # gm/ID at tt, 27 C unless named otherwise
 UNIT_GM_ID = 15
-CASCODE_GM_ID = 16
+CASCODE_GM_ID = 15
 SHIFT_LENGTH, SHIFT_WIDTH = 4.0, 2.0
 NMOS_GM_ID = 15
-INPUT_GM_ID = 20
+INPUT_GM_ID = 10             # low, for slew rate at a given unity-gain frequency
 MIRROR_GM_ID = 18          # lvt and weak inversion, so the input pair keeps its drain-source voltage at the low VREF
 PMIRROR_GM_ID = 12          # pfet_01v8 like the pass device, so that pd and drive follow VDD alike
 PASS_GM_ID_SS_COLD = 14       # at the largest load, ss, -40 C: keeps V_dsat well under the 0.18 V of dropout
@@ -73,10 +73,10 @@ def size(reference_ohms=None):
     pass_current = LOAD_MAX + shift_current
     sizes = {
         "unit": ("pfet_01v8_lvt", 4.0, width_for("pfet_01v8_lvt", 4.0, UNIT_GM_ID, UNIT)),
-        "cascode": ("pfet_01v8_lvt", 2.0, width_for("pfet_01v8_lvt", 2.0, CASCODE_GM_ID, UNIT)),
+        "cascode": ("pfet_01v8_lvt", 4.0, width_for("pfet_01v8_lvt", 4.0, CASCODE_GM_ID, UNIT)),
         "shift": ("pfet_01v8", SHIFT_LENGTH, SHIFT_WIDTH),
         "nmos": ("nfet_01v8", 4.0, width_for("nfet_01v8", 4.0, NMOS_GM_ID, UNIT)),
-        "input": ("pfet_01v8_lvt", 1.0, width_for("pfet_01v8_lvt", 1.0, INPUT_GM_ID, tail / 2)),
+        "input": ("pfet_01v8_lvt", 4.0, width_for("pfet_01v8_lvt", 4.0, INPUT_GM_ID, tail / 2)),
         "nmirror": ("nfet_01v8_lvt", 4.0, width_for("nfet_01v8_lvt", 4.0, MIRROR_GM_ID, tail / 2)),
         "pmirror": ("pfet_01v8", 4.0, width_for("pfet_01v8", 4.0, PMIRROR_GM_ID, tail / 2)),
         "pass": ("pfet_01v8", 1.0, width_for("pfet_01v8", 1.0, PASS_GM_ID_SS_COLD, pass_current, "ss", -40)),
@@ -90,7 +90,7 @@ def size(reference_ohms=None):
     # miller capacitor: unity gain well below the output pole gm_pass / C_rail at the smallest load
     pass_gm = gm_id_at("pfet_01v8", 1.0, sizes["pass"][2], LOAD_MIN + shift_current) * (LOAD_MIN + shift_current)
     output_pole = pass_gm / (2 * math.pi * count * MOSCAP_DENSITY * side * side)
-    input_gm = gm_id_at("pfet_01v8_lvt", 1.0, sizes["input"][2], tail / 2) * tail / 2
+    input_gm = gm_id_at("pfet_01v8_lvt", 4.0, sizes["input"][2], tail / 2) * tail / 2
     miller = input_gm / (2 * math.pi * output_pole / PHASE_TARGET_FACTOR)
     miller_side = round(math.sqrt(miller / MIM_DENSITY) + MIM_OFFSET, 1)
     sizes["miller"] = (miller_side, miller_side)
@@ -143,8 +143,10 @@ def netlist(sizes):
     lines += chain("rg", "fb", "sense", sizes["rgate"], "series gate resistor, the loop's break point in the stability bench")
 
     lines += ["", "* error amplifier"]
-    lines.append(fet("pt", "st", "bg", "VDD", "VDD", *unit, "unit copy"))
-    lines.append(fet("ct", "tail", "IREG", "st", "VDD", *cascode, "cascode copy"))
+    for index in range(1, TAIL_UNITS + 1):
+        lines.append(fet(f"pt{index}", "st", "bg", "VDD", "VDD", *unit, "unit copy"))
+    for index in range(1, TAIL_UNITS + 1):
+        lines.append(fet(f"ct{index}", "tail", "IREG", "st", "VDD", *cascode, "cascode copy"))
     lines.append(fet("ia", "da", "sense", "tail", "tail", *sizes["input"], f"input, gm/id {INPUT_GM_ID}"))
     lines.append(fet("ib", "db", "vref", "tail", "tail", *sizes["input"], f"input, gm/id {INPUT_GM_ID}"))
     lines.append(fet("na", "da", "da", "VSS", "VSS", *sizes["nmirror"], f"diode, gm/id {MIRROR_GM_ID}"))
@@ -169,15 +171,194 @@ def netlist(sizes):
     return "\n".join(lines) + "\n"
 
 
+def circuit():
+    """The bench's circuit lines, between its title and its control block."""
+    lines = BENCH.read_text().split(".control")[0].splitlines()[1:]
+    return "\n".join(lines) + "\n"
+
+
+def deck(netlist_text, process, temp, vdd, control):
+    return ("rcosc_reg sizing run\n" + spice.header(process, PROCESS_PASSIVES[process], temp, vdd)
+            + netlist_text + circuit() + ".control\nset num_threads=1\n" + control + ".endc\n.end\n")
+
+
+def printed(log):
+    return {name: values[-1] for name, values in spice.printed(log).items()}
+
+
+def rail(netlist_text, process, temp, vdd, load, folder):
+    control = f"alter iload dc = {load}\nop\nprint v(vddr) i(vsup) i(vmload)\n"
+    found = printed(spice.run(deck(netlist_text, process, temp, vdd, control), folder))
+    return found["v(vddr)"], -found["i(vsup)"] - found["i(vmload)"]
+
+
+def refine(limit=6):
+    """Set R_REF so that VDDR sits at its target at tt, 27 C, 1.8 V and mid load."""
+    ohms = None
+    for step in range(limit):
+        sizes = size(ohms)
+        text = netlist(sizes)
+        vddr, _ = rail(text, "tt", 27, 1.8, (LOAD_MIN + LOAD_MAX) / 2, RUNS / "refine")
+        ohms = sizes["rref"][0] + (VDDR_TARGET - vddr) / (REFERENCE_UNITS * UNIT)
+        if abs(vddr - VDDR_TARGET) < 0.3e-3:
+            return sizes, step + 1
+    return size(ohms), limit
+
+
+def present():
+    """R_REF as drawn in the netlist, so that the report checks the file against the sizes."""
+    text = NETLIST.read_text()
+    lengths = [float(part.split("l=")[1].split()[0]) for part in text.splitlines() if part.startswith("xrr")]
+    return resistance(lengths[0], len(lengths)), text
+
+
+DEVICES = {
+    "pass": [("xpp", "pfet_01v8")],
+    "amplifier": [("xpt1", "pfet_01v8_lvt"), ("xct1", "pfet_01v8_lvt"), ("xia", "pfet_01v8_lvt"),
+                  ("xib", "pfet_01v8_lvt"), ("xna", "nfet_01v8_lvt"), ("xnb", "nfet_01v8_lvt"),
+                  ("xno", "nfet_01v8_lvt"), ("xnm", "nfet_01v8_lvt"), ("xpd", "pfet_01v8"),
+                  ("xpo", "pfet_01v8")],
+    "reference": [("xpi1", "pfet_01v8_lvt"), ("xci1", "pfet_01v8_lvt"), ("xpr1", "pfet_01v8_lvt"),
+                  ("xcr1", "pfet_01v8_lvt"), ("xpn", "pfet_01v8_lvt"), ("xcn", "pfet_01v8_lvt"),
+                  ("xnd", "nfet_01v8"), ("xns", "nfet_01v8"), ("xsh", "pfet_01v8")],
+}
+
+
+def margins(netlist_text, process, temp, vdd, load, folder):
+    """|V_DS| - |V_dsat| of every device that must stay saturated, at one point."""
+    names = [(group, name, device) for group, members in DEVICES.items() for name, device in members]
+    probes = [f"@m.xreg.{name}.msky130_fd_pr__{device}" for _, name, device in names]
+    control = (f"alter iload dc = {load}\nop\n"
+               + "".join(f"print {probe}[vds] {probe}[vdsat]\n" for probe in probes))
+    found = printed(spice.run(deck(netlist_text, process, temp, vdd, control), folder))
+    return {(group, name): abs(found[f"{probe}[vds]"]) - abs(found[f"{probe}[vdsat]"])
+            for (group, name, _), probe in zip(names, probes)}
+
+
+LOOP = """alter iload dc = {load}
+alter @iseries[acmag] = 1
+ac dec 20 1m 1g
+let vgj = v(xreg.sense)
+let vdj = v(xreg.fb)
+set jplot = $curplot
+alter @iseries[acmag] = 0
+alter @ishunt[acmag] = 1
+ac dec 20 1m 1g
+let rgate = real({{$jplot}}.vgj[0] - {{$jplot}}.vdj[0])
+let tv = -({{$jplot}}.vgj - rgate) / {{$jplot}}.vgj
+let iy = (v(xreg.sense) - v(xreg.fb)) / rgate
+let ti = -iy / (1 - iy)
+let loop = (tv * ti - 1) / (tv + ti + 2)
+let mag = abs(loop)
+let phase = 180 / pi * cph(loop)
+set wr_singlescale
+wrdata loop.dat mag phase
+"""
+
+
+def loop(netlist_text, process, temp, vdd, load, folder):
+    """Loop gain at DC, unity-gain frequency and phase margin, read from the bench's loop probes."""
+    spice.run(deck(netlist_text, process, temp, vdd, LOOP.format(load=load)), folder)
+    data = np.loadtxt(folder / "loop.dat", ndmin=2)
+    frequency, magnitude, phase = data[:, 0], data[:, 1], data[:, 2]
+    phase = phase - 360 * np.round(phase[0] / 360)
+    below = np.nonzero(magnitude < 1)[0]
+    if magnitude[0] <= 1 or not len(below):
+        raise RuntimeError(f"{folder}: no unity-gain crossing")
+    index = below[0]
+    weight = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
+    unity = math.exp(math.log(frequency[index - 1]) + weight * math.log(frequency[index] / frequency[index - 1]))
+    margin = 180 + phase[index - 1] + weight * (phase[index] - phase[index - 1])
+    return 20 * math.log10(magnitude[0]), unity, margin
+
+
+def report():
+    sizes = size()
+    ohms, text = present()
+    expected = sizes["expected"]
+    out = [f"R_REF {ohms / 1e3:.1f} kOhm as drawn (tables alone give {sizes['rref'][0] / 1e3:.1f} kOhm), "
+           f"R_C {sizes['rc'][0] / 1e3:.0f} kOhm, shift diode V_SG {expected['shift_vsg']:.3f} V from the tables",
+           f"rail capacitor {expected['rail'] * 1e12:.2f} pF, {SPIKE_CHARGE * 1e15:g} fC droops it "
+           f"{SPIKE_CHARGE / expected['rail'] * 1e3:.1f} mV; miller capacitor {expected['miller'] * 1e12:.2f} pF "
+           f"for an output pole of {expected['output_pole'] / 1e6:.2f} MHz at {LOAD_MIN * 1e6:g} uA", ""]
+
+    # rail over corners and temperature, at 1.62 and 1.98 V and both load ends
+    jobs, keys = [], []
+    for process in PROCESS_PASSIVES:
+        for temp in TEMPS:
+            for vdd in (1.62, 1.98):
+                for load in (LOAD_MIN, LOAD_MAX):
+                    keys.append((process, temp, vdd, load))
+                    folder = RUNS / f"rail_{process}_{temp}_{vdd}_{load * 1e6:g}"
+                    control = f"alter iload dc = {load}\nop\nprint v(vddr) i(vsup) i(vmload)\n"
+                    jobs.append((deck(text, process, temp, vdd, control), folder))
+    logs = spice.run_many(jobs, workers=2)
+    values = {key: printed(log) for key, log in zip(keys, logs)}
+    out.append("VDDR (V), lowest and highest over 1.62 to 1.98 V and 3 to 15 uA; window 1.38 to 1.46 V")
+    out.append("process " + "".join(f"{temp:>17} C" for temp in TEMPS))
+    lowest, highest = 10.0, 0.0
+    for process in PROCESS_PASSIVES:
+        row = f"{process:8}"
+        for temp in TEMPS:
+            rails = [values[(process, temp, vdd, load)]["v(vddr)"] for vdd in (1.62, 1.98)
+                     for load in (LOAD_MIN, LOAD_MAX)]
+            lowest, highest = min(lowest, min(rails)), max(highest, max(rails))
+            row += f"  {min(rails):8.4f} {max(rails):8.4f}"
+        out.append(row)
+    out.append(f"all: {lowest:.4f} to {highest:.4f} V, "
+               f"{'inside' if 1.38 <= lowest and highest <= 1.46 else 'outside'} the window")
+    line = max(abs(values[(process, temp, 1.98, load)]["v(vddr)"] - values[(process, temp, 1.62, load)]["v(vddr)"])
+               for process, temp in (("tt", 27), ("ss", -40), ("ff", 85)) for load in (LOAD_MIN, LOAD_MAX))
+    out.append(f"line shift 1.62 to 1.98 V, worst of tt 27 C, ss -40 C, ff 85 C at 3 and 15 uA: "
+               f"{line * 1e3:.3f} mV (limit 1 mV)")
+    own = {load: -values[("tt", 27, 1.62, load)]["i(vsup)"] - values[("tt", 27, 1.62, load)]["i(vmload)"]
+           for load in (LOAD_MIN, LOAD_MAX)}
+    out.append("own current at tt, 27 C, 1.62 V, IREG included: "
+               + ", ".join(f"{value * 1e6:.2f} uA at {load * 1e6:g} uA of load" for load, value in own.items())
+               + " (limit 4 uA)")
+    out.append("")
+
+    # saturation margins
+    points = [("ss", -40, 1.62), ("ff", 85, 1.98)]
+    found = {}
+    for process, temp, vdd in points:
+        for load in (LOAD_MIN, LOAD_MAX):
+            found[(process, load)] = margins(text, process, temp, vdd, load,
+                                             RUNS / f"margin_{process}_{load * 1e6:g}")
+    out.append("|V_DS| - |V_dsat| (mV) at ss, -40 C, 1.62 V and ff, 85 C, 1.98 V")
+    out.append(f"{'group':10} {'device':6}" + "".join(f"{process + ' ' + format(load * 1e6, 'g') + ' uA':>14}"
+                                                 for process, _, _ in points for load in (LOAD_MIN, LOAD_MAX)))
+    for group, members in DEVICES.items():
+        for name, _ in members:
+            out.append(f"{group:10} {name:6}" + "".join(f"{found[(process, load)][(group, name)] * 1e3:14.0f}"
+                                                       for process, _, _ in points for load in (LOAD_MIN, LOAD_MAX)))
+    out.append("")
+
+    # loop over load at each corner
+    out.append("loop broken at the amplifier input: DC gain (dB), unity-gain frequency (kHz), phase margin (deg)")
+    out.append(f"{'corner':18}" + "".join(f"{load:>22g} uA" for load in (3, 6, 9, 12, 15)))
+    worst = 1000.0
+    for process, temp, vdd in (("tt", 27, 1.8), ("ss", -40, 1.62), ("ff", 85, 1.98)):
+        row = f"{process + ' ' + str(temp) + ' C ' + str(vdd) + ' V':18}"
+        for load in (3, 6, 9, 12, 15):
+            gain, unity, margin = loop(text, process, temp, vdd, load * 1e-6,
+                                       RUNS / f"loop_{process}_{load}")
+            worst = min(worst, margin)
+            row += f"  {gain:6.1f} {unity / 1e3:7.0f} {margin:7.1f}"
+        out.append(row)
+    out.append(f"smallest phase margin {worst:.1f} deg (limit 45)")
+    return "\n".join(out) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--write", action="store_true")
     args = parser.parse_args(argv)
-    sizes = size()
     if args.write:
+        sizes, steps = refine()
         NETLIST.write_text(netlist(sizes))
-    for key, value in sizes.items():
-        print(key, value)
+        print(f"R_REF {sizes['rref'][0] / 1e3:.2f} kOhm after {steps} block runs")
+    print(report(), end="")
     return 0
 
 
