@@ -28,19 +28,19 @@ SPIKE_CHARGE = 150e-15        # largest charge the logic takes from VDDR at one 
 DROOP_LIMIT = 0.025           # droop per spike on the rail capacitor
 MOSCAP_DENSITY = 8.4e-15      # inverted nfet_01v8 gate capacitance per um2
 MIM_DENSITY, MIM_OFFSET = 2.0e-15, 0.15
-CASCODE_DROP = 0.3           # I_REG times R_C at tt, 27 C: the drain-source voltage of each bias unit
+CASCODE_DROP = 0.15          # I_REG times R_C at tt, 27 C: the drain-source voltage of each bias unit
 GATE_RESISTOR = 10e3          # between amplifier output and pass gate; the stability bench breaks the loop here
 PHASE_TARGET_FACTOR = 2.5     # unity-gain frequency this far below the output pole at the smallest load
 
 # gm/ID at tt, 27 C unless named otherwise
-UNIT_GM_ID = 15
-CASCODE_GM_ID = 15
+UNIT_GM_ID = 12
+CASCODE_GM_ID = 18           # with R_C, saturates the units at ss, -40 C and the input cascode at ff, 85 C
 SHIFT_LENGTH, SHIFT_WIDTH = 4.0, 2.0
 NMOS_GM_ID = 15
 INPUT_GM_ID = 10             # low, for slew rate at a given unity-gain frequency
 MIRROR_GM_ID = 18          # lvt and weak inversion, so the input pair keeps its drain-source voltage at the low VREF
 PMIRROR_GM_ID = 12          # pfet_01v8 like the pass device, so that pd and drive follow VDD alike
-PASS_GM_ID_SS_COLD = 14       # at the largest load, ss, -40 C: keeps V_dsat well under the 0.18 V of dropout
+PASS_GM_ID_SS_COLD = 15       # at the largest load, ss, -40 C: keeps V_dsat well under the 0.18 V of dropout
 MIN_WIDTH = 0.42
 
 PROCESS_PASSIVES = {"tt": "nom", "ss": "high", "ff": "low"}
@@ -228,11 +228,13 @@ def margins(netlist_text, process, temp, vdd, load, folder):
     """|V_DS| - |V_dsat| of every device that must stay saturated, at one point."""
     names = [(group, name, device) for group, members in DEVICES.items() for name, device in members]
     probes = [f"@m.xreg.{name}.msky130_fd_pr__{device}" for _, name, device in names]
-    control = (f"alter iload dc = {load}\nop\n"
+    control = (f"alter iload dc = {load}\nop\nprint v(ireg)\n"
                + "".join(f"print {probe}[vds] {probe}[vdsat]\n" for probe in probes))
     found = printed(spice.run(deck(netlist_text, process, temp, vdd, control), folder))
-    return {(group, name): abs(found[f"{probe}[vds]"]) - abs(found[f"{probe}[vdsat]"])
-            for (group, name, _), probe in zip(names, probes)}
+    result = {(group, name): abs(found[f"{probe}[vds]"]) - abs(found[f"{probe}[vdsat]"])
+              for (group, name, _), probe in zip(names, probes)}
+    result[("pin", "IREG")] = found["v(ireg)"]
+    return result
 
 
 LOOP = """alter iload dc = {load}
@@ -332,6 +334,9 @@ def report():
         for name, _ in members:
             out.append(f"{group:10} {name:6}" + "".join(f"{found[(process, load)][(group, name)] * 1e3:14.0f}"
                                                        for process, _, _ in points for load in (LOAD_MIN, LOAD_MAX)))
+    out.append(f"{'pin':10} {'IREG':6}" + "".join(f"{found[(process, load)][('pin', 'IREG')] * 1e3:14.0f}"
+                                                for process, _, _ in points for load in (LOAD_MIN, LOAD_MAX))
+               + "  (voltage left to the sink in rcosc_bias)")
     out.append("")
 
     # loop over load at each corner
