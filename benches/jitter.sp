@@ -18,25 +18,28 @@ xt1 logic 0 0 logic logic t1 sky130_fd_sc_hd__inv_1
 xt0 logic 0 0 logic logic t0 sky130_fd_sc_hd__inv_1
 
 * phase held from kit inverters: phase high is the charge half, which ends at the high trip
-vphase phase 0 {vdd}
-xph1 phase 0 0 logic logic phn sky130_fd_sc_hd__inv_1
-xph2 phn 0 0 logic logic ph sky130_fd_sc_hd__inv_1
-xph3 ph 0 0 logic logic phb sky130_fd_sc_hd__inv_1
+vphase phase 0 1.4
+xph1 phase 0 0 vddr vddr phn sky130_fd_sc_hd__inv_1
+xph2 phn 0 0 vddr vddr ph sky130_fd_sc_hd__inv_1
+xph3 ph 0 0 vddr vddr phb sky130_fd_sc_hd__inv_1
 
 * core with the comparator outputs on their own loads
-xbias vdd 0 irc irr icmp vtg rcosc_bias
-xgm vdd 0 vc cinm ph phb vtg t4 t3 t2 t1 t0 rcosc_gm
-xramp vdd 0 irc irr vc cin ph phb rcosc_ramp
+xbias vdd 0 irp irq icmp ireg vtg rcosc_bias
+xreg vdd 0 ireg vddr rcosc_reg
+xgm vddr 0 vc cinm ph phb vtg t4 t3 t2 t1 t0 rcosc_gm
+xramp vdd 0 irp irq vc cin ph phb rcosc_ramp
 vm1 cin cinm 0
-xcomp vdd 0 cin icmp cph rcosc_comp
-xblank vdd 0 cph bph bphb rcosc_blank
+xcomp vddr 0 cin icmp cph rcosc_comp
+xblank vddr 0 cph bph bphb rcosc_blank
 cbph bph 0 11f
 cbphb bphb 0 11f
 cwcin cin 0 2f
 cwph cph 0 2f
 cwvtg vtg 0 6f
-cwirc irc 0 4f
-cwirr irr 0 4f
+cwirp irp 0 4f
+cwirq irq 0 4f
+cwireg ireg 0 4f
+cwvddr vddr 0 20f
 cwicmp icmp 0 4f
 
 * vc held at the trip; the ramp current it sinks gives the slope on the integrating capacitor
@@ -70,7 +73,7 @@ let vdd_run = @vsup[dc]
 set vdd_run = $&vdd_run
 
 * high trip: charge half, well on vss
-alter vphase dc = $vdd_run
+alter vphase dc = 1.4
 dc vhold 0.4 1.4 2m
 let balance = v(xcomp.x) - v(cin)
 meas dc vtrip when balance=0 cross=1

@@ -1,9 +1,10 @@
 .subckt rcosc VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK
 xbias VDD VSS irp irq icmp ireg vtg rcosc_bias
-xgm VDD VSS vc cin ph phb vtg TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rcosc_gm
+xreg VDD VSS ireg vddr rcosc_reg
+xgm vddr VSS vc cin ph phb vtg TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rcosc_gm
 xramp VDD VSS irp irq vc cin ph phb rcosc_ramp
-xcomp VDD VSS cin icmp phr rcosc_comp
-xblank VDD VSS phr ph phb rcosc_blank
+xcomp vddr VSS cin icmp phr rcosc_comp
+xblank vddr VSS phr ph phb rcosc_blank
 xbuf VDD VSS ph phb CLK rcosc_buf
 
 * integrating capacitor, top plate on vc
@@ -20,4 +21,5 @@ cwirp irp VSS 4f
 cwirq irq VSS 4f
 cwireg ireg VSS 4f
 cwicmp icmp VSS 4f
+cwvddr vddr VSS 20f
 .ends rcosc
