@@ -29,8 +29,9 @@ xlm vl ld 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cload vddr 0 100f
 
 * loop probes
-* iseries across the series resistor at the amplifier input equals a series voltage source of iseries times R_gate in the loop;
-* ishunt is the shunt current at the same point. Both are zero at DC, so the operating point is the closed loop's.
+* A current across the series resistor at the amplifier input equals a voltage source of that current
+* times the resistor in series with the loop, so iseries and ishunt give Middlebrook's two injections
+* at one point. Both are zero at DC, and the operating point stays the closed loop's.
 iseries xreg.fb xreg.sense dc 0 ac 0
 ishunt 0 xreg.sense dc 0 ac 0
 
@@ -44,6 +45,7 @@ let vddr_v = v(vddr)
 let reg_ua = 1e6 * (-i(vsup) - i(vmload))
 print vddr_v
 print reg_ua
+set vddr_op = "$&vddr_v"
 
 * loop gain at 3 and 15 uA
 set margin_worst = 1000
@@ -74,7 +76,7 @@ foreach load 3u 15u
   let index = 1
   while index < length(f)
     if unity < 0
-      if mag[index] < 1
+      if mag[index] < 1 & mag[index - 1] >= 1
         let weight = ln(mag[index - 1]) / (ln(mag[index - 1]) - ln(mag[index]))
         let unity = exp(ln(f[index - 1]) + weight * (ln(f[index]) - ln(f[index - 1])))
         let margin = 180 + phase[index - 1] + weight * (phase[index] - phase[index - 1])
@@ -84,7 +86,8 @@ foreach load 3u 15u
   end
   let dc_gain_db = 20 * log10(mag[0])
   echo "load $load: r_gate $&rgate ohm, loop gain at 1 mHz $&dc_gain_db dB, phase $&phase_dc deg, unity $&unity Hz, margin $&margin deg"
-  if unity > 0
+  * a loop without gain at DC has no margin to give
+  if unity > 0 & mag[0] > 10
     if margin < $margin_worst
       set margin_worst = "$&margin"
       set unity_worst = "$&unity"
@@ -121,6 +124,10 @@ foreach load 3u 15u
     let index = index + 1
   end
   let start = 1e6 * (settle - vdd90)
+  * a rail that ends away from the operating point has not started, whatever its settling
+  if abs(final - $vddr_op) > 0.02 | final < 1.3
+    let start = 1000
+  end
   echo "load $load: vdd at 90% $&vdd90 s, within 1% from $&settle s, final $&final V"
   if start > $start_worst
     set start_worst = "$&start"
@@ -140,6 +147,10 @@ foreach load 3u 15u
   alter vsup dc = 1.98
   op
   let shift = 1000 * abs(v(vddr) - $low)
+  * a rail far from its level is not regulating, however still it sits
+  if $low < 1.3 | $low > 1.55
+    let shift = 1000
+  end
   echo "load $load: vddr $low V at 1.62 V, moves $&shift mV to 1.98 V"
   if shift > $line_worst
     set line_worst = "$&shift"

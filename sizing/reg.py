@@ -114,14 +114,14 @@ def chain(prefix, top, bottom, value, reason):
 def netlist(sizes):
     unit, cascode = sizes["unit"], sizes["cascode"]
     lines = [".subckt rcosc_reg VDD VSS IREG VDDR", "", "* bias input"]
-    lines.append("* IREG pulls its current through a cascoded pmos diode; R_C holds each unit about 0.15 V "
-                 "from VDD so that every copy keeps its current from 1.62 to 1.98 V")
+    lines.append(f"* R_C holds the drain of each unit about {CASCODE_DROP:g} V below VDD, so the cascoded copies "
+                 "keep their current over the supply range")
     for index in range(1, INPUT_UNITS + 1):
         lines.append(fet(f"pi{index}", "si", "bg", "VDD", "VDD", *unit[:1], unit[1], unit[2],
                          f"unit, gm/id {UNIT_GM_ID} at {UNIT * 1e6:g} uA"))
     for index in range(1, INPUT_UNITS + 1):
         lines.append(fet(f"ci{index}", "bg", "IREG", "si", "VDD", *cascode, f"cascode, gm/id {CASCODE_GM_ID}"))
-    lines += chain("rc", "bg", "IREG", sizes["rc"], f"r_c, {CASCODE_DROP:g} V at the input current")
+    lines += chain("rc", "bg", "IREG", sizes["rc"], "r_c, cascode gate below the unit gate")
 
     lines += ["", "* reference"]
     for index in range(1, REFERENCE_UNITS + 1):
@@ -138,7 +138,7 @@ def netlist(sizes):
     lines.append(fet("nd", "vn", "vn", "VSS", "VSS", *sizes["nmos"], f"nmos diode, gm/id {NMOS_GM_ID}"))
     lines.append(fet("ns", "fb", "vn", "VSS", "VSS", *sizes["nmos"], "feed of the shift diode"))
     lines.append(fet("sh", "fb", "fb", "VDDR", "VDDR", *sizes["shift"],
-                     "its v_sg falls as fast as i times r_ref rises"))
+                     "shift diode, its v_sg falls about as fast as i times r_ref rises"))
 
     lines += chain("rg", "fb", "sense", sizes["rgate"], "series gate resistor, the loop's break point in the stability bench")
 
@@ -152,12 +152,12 @@ def netlist(sizes):
     lines.append(fet("na", "da", "da", "VSS", "VSS", *sizes["nmirror"], f"diode, gm/id {MIRROR_GM_ID}"))
     lines.append(fet("no", "gate", "da", "VSS", "VSS", *sizes["nmirror"], "output sink"))
     lines.append(fet("nb", "db", "db", "VSS", "VSS", *sizes["nmirror"], f"diode, gm/id {MIRROR_GM_ID}"))
-    lines.append(fet("nm", "pd", "db", "VSS", "VSS", *sizes["nmirror"], "copy to the pmos diode"))
-    lines.append(fet("pd", "pd", "pd", "VDD", "VDD", *sizes["pmirror"], f"diode, gm/id {PMIRROR_GM_ID}"))
-    lines.append(fet("po", "gate", "pd", "VDD", "VDD", *sizes["pmirror"], "output source"))
+    lines.append(fet("nm", "mirror", "db", "VSS", "VSS", *sizes["nmirror"], "copy to the pmos diode"))
+    lines.append(fet("pd", "mirror", "mirror", "VDD", "VDD", *sizes["pmirror"], f"diode, gm/id {PMIRROR_GM_ID}"))
+    lines.append(fet("po", "gate", "mirror", "VDD", "VDD", *sizes["pmirror"], "output source"))
     lines.append(f"xcc VDDR gate sky130_fd_pr__cap_mim_m3_1 w={sizes['miller'][0]:g} l={sizes['miller'][1]:g} $ "
-                 f"miller capacitor, unity gain {PHASE_TARGET_FACTOR:g} times below the output pole at "
-                 f"{LOAD_MIN * 1e6:g} uA")
+                 f"miller capacitor, {sizes['expected']['miller'] * 1e12:.2f} pF puts the unity gain "
+                 f"{PHASE_TARGET_FACTOR:g} times below the output pole at {LOAD_MIN * 1e6:g} uA")
 
     lines += ["", "* pass device and rail capacitor"]
     lines.append(fet("pp", "VDDR", "gate", "VDD", "VDD", *sizes["pass"],
@@ -165,8 +165,10 @@ def netlist(sizes):
     device, length, width, count = sizes["rail"]
     for index in range(1, count + 1):
         lines.append(fet(f"cap{index}", "VSS", "VDDR", "VSS", "VSS", device, length, width,
-                         f"rail capacitor, {SPIKE_CHARGE * 1e15:g} fC droops it at most "
-                         f"{DROOP_LIMIT * 1e3:g} mV"))
+                         f"rail capacitor, {count} gates of {sizes['expected']['rail'] * 1e12:.1f} pF in all: "
+                         f"{SPIKE_CHARGE * 1e15:g} fC droops VDDR "
+                         f"{SPIKE_CHARGE / sizes['expected']['rail'] * 1e3:.0f} mV, and the output pole "
+                         f"stays {PHASE_TARGET_FACTOR:g} times above the unity gain"))
     lines += ["", ".ends rcosc_reg"]
     return "\n".join(lines) + "\n"
 
