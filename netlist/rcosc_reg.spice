@@ -23,10 +23,10 @@ xcr2 vref IREG sr VDD sky130_fd_pr__pfet_01v8_lvt w=30.8 l=4 ad=8.932 as=8.932 p
 xcr3 vref IREG sr VDD sky130_fd_pr__pfet_01v8_lvt w=30.8 l=4 ad=8.932 as=8.932 pd=62.18 ps=62.18 $ cascode copy
 xcr4 vref IREG sr VDD sky130_fd_pr__pfet_01v8_lvt w=30.8 l=4 ad=8.932 as=8.932 pd=62.18 ps=62.18 $ cascode copy
 * the current comes from a beta multiplier with a res_high_po, so its product with r_ref is ptat and free of the resistor's corner
-xrr1 vref rr1 VSS sky130_fd_pr__res_high_po w=0.35 l=79.63 $ r_ref, sets VDDR with the shift diode
-xrr2 rr1 rr2 VSS sky130_fd_pr__res_high_po w=0.35 l=79.63 $ r_ref, sets VDDR with the shift diode
-xrr3 rr2 rr3 VSS sky130_fd_pr__res_high_po w=0.35 l=79.63 $ r_ref, sets VDDR with the shift diode
-xrr4 rr3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=79.63 $ r_ref, sets VDDR with the shift diode
+xrr1 vref rr1 VSS sky130_fd_pr__res_high_po w=0.35 l=79.60 $ r_ref, sets VDDR with the shift diode
+xrr2 rr1 rr2 VSS sky130_fd_pr__res_high_po w=0.35 l=79.60 $ r_ref, sets VDDR with the shift diode
+xrr3 rr2 rr3 VSS sky130_fd_pr__res_high_po w=0.35 l=79.60 $ r_ref, sets VDDR with the shift diode
+xrr4 rr3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=79.60 $ r_ref, sets VDDR with the shift diode
 
 * level shift
 xpn sn bg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.75 l=4 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 $ unit copy
@@ -41,15 +41,15 @@ xpt1 st bg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.75 l=4 ad=0.7975 as=0.7975 pd
 xpt2 st bg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.75 l=4 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 $ unit copy
 xct1 tail IREG st VDD sky130_fd_pr__pfet_01v8_lvt w=30.8 l=4 ad=8.932 as=8.932 pd=62.18 ps=62.18 $ cascode copy
 xct2 tail IREG st VDD sky130_fd_pr__pfet_01v8_lvt w=30.8 l=4 ad=8.932 as=8.932 pd=62.18 ps=62.18 $ cascode copy
-xia da sense tail tail sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ input, gm/id 10
-xib db vref tail tail sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ input, gm/id 10
+xia da sense tail tail sky130_fd_pr__pfet_01v8_lvt w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ input, gm/id 8
+xib db vref tail tail sky130_fd_pr__pfet_01v8_lvt w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ input, gm/id 8
 xna da da VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=4 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ diode, gm/id 18
 xno gate da VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=4 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ output sink
 xnb db db VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=4 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ diode, gm/id 18
 xnm mirror db VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=4 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ copy to the pmos diode
 xpd mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ diode, gm/id 12
 xpo gate mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ output source
-xcc VDDR gate sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9 $ miller capacitor, 0.78 pF puts the unity gain 2.5 times below the output pole at 3 uA
+xcc VDDR gate sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9 $ miller capacitor, 0.63 pF puts the unity gain 2.5 times below the output pole at 3 uA
 
 * pass device and rail capacitor
 xpp VDDR gate VDD VDD sky130_fd_pr__pfet_01v8 w=26.25 l=1 ad=7.612 as=7.612 pd=53.08 ps=53.08 $ gm/id 15 at 15.25 uA, ss, -40 C
