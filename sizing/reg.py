@@ -28,27 +28,22 @@ SPIKE_CHARGE = 150e-15        # largest charge the logic takes from VDDR at one 
 DROOP_LIMIT = 0.025           # droop per spike on the rail capacitor
 MOSCAP_DENSITY = 8.4e-15      # inverted nfet_01v8 gate capacitance per um2
 MIM_DENSITY, MIM_OFFSET = 2.0e-15, 0.15
-CASCODE_DROP = 0.15          # I_REG times R_C at tt, 27 C: the drain-source voltage of each bias unit
-GATE_RESISTOR = 10e3          # between amplifier output and pass gate; the stability bench breaks the loop here
+CASCODE_DROP = 0.15           # I_REG times R_C at tt, 27 C: the drain-source voltage of each bias unit
+GATE_RESISTOR = 10e3          # in series with the amplifier input, where the stability bench breaks the loop
 PHASE_TARGET_FACTOR = 2.5     # unity-gain frequency this far below the output pole at the smallest load
 
 # gm/ID at tt, 27 C unless named otherwise
 UNIT_GM_ID = 12
-CASCODE_GM_ID = 18           # with R_C, saturates the units at ss, -40 C and the input cascode at ff, 85 C
+CASCODE_GM_ID = 18            # with R_C, saturates the units at ss, -40 C and the input cascode at ff, 85 C
 SHIFT_LENGTH, SHIFT_WIDTH = 4.0, 2.0
 NMOS_GM_ID = 15
-INPUT_GM_ID = 8              # low, for slew rate at a given unity-gain frequency
-MIRROR_GM_ID = 18          # lvt and weak inversion, so the input pair keeps its drain-source voltage at the low VREF
-PMIRROR_GM_ID = 12          # pfet_01v8 like the pass device, so that pd and drive follow VDD alike
+INPUT_GM_ID = 8               # low, for slew rate at a given unity-gain frequency
+MIRROR_GM_ID = 18             # lvt in weak inversion, so the input pair keeps its drain-source voltage at the low VREF
+PMIRROR_GM_ID = 12            # pfet_01v8 like the pass device, so its diode and the pass gate follow VDD alike
 PASS_GM_ID_SS_COLD = 15       # at the largest load, ss, -40 C: keeps V_dsat well under the 0.18 V of dropout
-MIN_WIDTH = 0.42
 
 PROCESS_PASSIVES = {"tt": "nom", "ss": "high", "ff": "low"}
 TEMPS = (-40, -10, 27, 55, 85)
-
-
-def grid(value, step=0.05):
-    return max(MIN_WIDTH, round(math.ceil(value / step - 1e-9) * step, 2))
 
 
 def resistor_segments(ohms, longest=100.0):
