@@ -28,27 +28,22 @@ SPIKE_CHARGE = 150e-15        # largest charge the logic takes from VDDR at one 
 DROOP_LIMIT = 0.025           # droop per spike on the rail capacitor
 MOSCAP_DENSITY = 8.4e-15      # inverted nfet_01v8 gate capacitance per um2
 MIM_DENSITY, MIM_OFFSET = 2.0e-15, 0.15
-CASCODE_DROP = 0.15          # I_REG times R_C at tt, 27 C: the drain-source voltage of each bias unit
-GATE_RESISTOR = 10e3          # between amplifier output and pass gate; the stability bench breaks the loop here
+CASCODE_DROP = 0.15           # I_REG times R_C at tt, 27 C: the drain-source voltage of each bias unit
+GATE_RESISTOR = 10e3          # in series with the amplifier input, where the stability bench breaks the loop
 PHASE_TARGET_FACTOR = 2.5     # unity-gain frequency this far below the output pole at the smallest load
 
 # gm/ID at tt, 27 C unless named otherwise
 UNIT_GM_ID = 12
-CASCODE_GM_ID = 18           # with R_C, saturates the units at ss, -40 C and the input cascode at ff, 85 C
+CASCODE_GM_ID = 18            # with R_C, saturates the units at ss, -40 C and the input cascode at ff, 85 C
 SHIFT_LENGTH, SHIFT_WIDTH = 4.0, 2.0
 NMOS_GM_ID = 15
-INPUT_GM_ID = 10             # low, for slew rate at a given unity-gain frequency
-MIRROR_GM_ID = 18          # lvt and weak inversion, so the input pair keeps its drain-source voltage at the low VREF
-PMIRROR_GM_ID = 12          # pfet_01v8 like the pass device, so that pd and drive follow VDD alike
+INPUT_GM_ID = 8               # low, for slew rate at a given unity-gain frequency
+MIRROR_GM_ID = 18             # lvt in weak inversion, so the input pair keeps its drain-source voltage at the low VREF
+PMIRROR_GM_ID = 12            # pfet_01v8 like the pass device, so its diode and the pass gate follow VDD alike
 PASS_GM_ID_SS_COLD = 15       # at the largest load, ss, -40 C: keeps V_dsat well under the 0.18 V of dropout
-MIN_WIDTH = 0.42
 
 PROCESS_PASSIVES = {"tt": "nom", "ss": "high", "ff": "low"}
 TEMPS = (-40, -10, 27, 55, 85)
-
-
-def grid(value, step=0.05):
-    return max(MIN_WIDTH, round(math.ceil(value / step - 1e-9) * step, 2))
 
 
 def resistor_segments(ohms, longest=100.0):
@@ -114,14 +109,14 @@ def chain(prefix, top, bottom, value, reason):
 def netlist(sizes):
     unit, cascode = sizes["unit"], sizes["cascode"]
     lines = [".subckt rcosc_reg VDD VSS IREG VDDR", "", "* bias input"]
-    lines.append("* IREG pulls its current through a cascoded pmos diode; R_C holds each unit about 0.15 V "
-                 "from VDD so that every copy keeps its current from 1.62 to 1.98 V")
+    lines.append(f"* R_C holds the drain of each unit about {CASCODE_DROP:g} V below VDD, so the cascoded copies "
+                 "keep their current over the supply range")
     for index in range(1, INPUT_UNITS + 1):
         lines.append(fet(f"pi{index}", "si", "bg", "VDD", "VDD", *unit[:1], unit[1], unit[2],
                          f"unit, gm/id {UNIT_GM_ID} at {UNIT * 1e6:g} uA"))
     for index in range(1, INPUT_UNITS + 1):
         lines.append(fet(f"ci{index}", "bg", "IREG", "si", "VDD", *cascode, f"cascode, gm/id {CASCODE_GM_ID}"))
-    lines += chain("rc", "bg", "IREG", sizes["rc"], f"r_c, {CASCODE_DROP:g} V at the input current")
+    lines += chain("rc", "bg", "IREG", sizes["rc"], "r_c, cascode gate below the unit gate")
 
     lines += ["", "* reference"]
     for index in range(1, REFERENCE_UNITS + 1):
@@ -138,7 +133,7 @@ def netlist(sizes):
     lines.append(fet("nd", "vn", "vn", "VSS", "VSS", *sizes["nmos"], f"nmos diode, gm/id {NMOS_GM_ID}"))
     lines.append(fet("ns", "fb", "vn", "VSS", "VSS", *sizes["nmos"], "feed of the shift diode"))
     lines.append(fet("sh", "fb", "fb", "VDDR", "VDDR", *sizes["shift"],
-                     "its v_sg falls as fast as i times r_ref rises"))
+                     "shift diode, its v_sg falls about as fast as i times r_ref rises"))
 
     lines += chain("rg", "fb", "sense", sizes["rgate"], "series gate resistor, the loop's break point in the stability bench")
 
@@ -152,12 +147,12 @@ def netlist(sizes):
     lines.append(fet("na", "da", "da", "VSS", "VSS", *sizes["nmirror"], f"diode, gm/id {MIRROR_GM_ID}"))
     lines.append(fet("no", "gate", "da", "VSS", "VSS", *sizes["nmirror"], "output sink"))
     lines.append(fet("nb", "db", "db", "VSS", "VSS", *sizes["nmirror"], f"diode, gm/id {MIRROR_GM_ID}"))
-    lines.append(fet("nm", "pd", "db", "VSS", "VSS", *sizes["nmirror"], "copy to the pmos diode"))
-    lines.append(fet("pd", "pd", "pd", "VDD", "VDD", *sizes["pmirror"], f"diode, gm/id {PMIRROR_GM_ID}"))
-    lines.append(fet("po", "gate", "pd", "VDD", "VDD", *sizes["pmirror"], "output source"))
+    lines.append(fet("nm", "mirror", "db", "VSS", "VSS", *sizes["nmirror"], "copy to the pmos diode"))
+    lines.append(fet("pd", "mirror", "mirror", "VDD", "VDD", *sizes["pmirror"], f"diode, gm/id {PMIRROR_GM_ID}"))
+    lines.append(fet("po", "gate", "mirror", "VDD", "VDD", *sizes["pmirror"], "output source"))
     lines.append(f"xcc VDDR gate sky130_fd_pr__cap_mim_m3_1 w={sizes['miller'][0]:g} l={sizes['miller'][1]:g} $ "
-                 f"miller capacitor, unity gain {PHASE_TARGET_FACTOR:g} times below the output pole at "
-                 f"{LOAD_MIN * 1e6:g} uA")
+                 f"miller capacitor, {sizes['expected']['miller'] * 1e12:.2f} pF puts the unity gain "
+                 f"{PHASE_TARGET_FACTOR:g} times below the output pole at {LOAD_MIN * 1e6:g} uA")
 
     lines += ["", "* pass device and rail capacitor"]
     lines.append(fet("pp", "VDDR", "gate", "VDD", "VDD", *sizes["pass"],
@@ -165,8 +160,10 @@ def netlist(sizes):
     device, length, width, count = sizes["rail"]
     for index in range(1, count + 1):
         lines.append(fet(f"cap{index}", "VSS", "VDDR", "VSS", "VSS", device, length, width,
-                         f"rail capacitor, {SPIKE_CHARGE * 1e15:g} fC droops it at most "
-                         f"{DROOP_LIMIT * 1e3:g} mV"))
+                         f"rail capacitor, {count} gates of {sizes['expected']['rail'] * 1e12:.1f} pF in all: "
+                         f"{SPIKE_CHARGE * 1e15:g} fC droops VDDR "
+                         f"{SPIKE_CHARGE / sizes['expected']['rail'] * 1e3:.0f} mV, and the output pole "
+                         f"stays {PHASE_TARGET_FACTOR:g} times above the unity gain"))
     lines += ["", ".ends rcosc_reg"]
     return "\n".join(lines) + "\n"
 
