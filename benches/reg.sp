@@ -1,61 +1,55 @@
 rcosc_reg: line regulation, loop gain and start-up of the rail regulator
+.include netlist/rcosc.spice
+
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supply: 10 us ramp from 0 V for the transient, the full value for op and ac
 vsup vs 0 dc {vdd} pwl(0 0 10u {vdd})
 rsup vs vdd 10
+vlogic logic 0 dc {vdd} pwl(0 0 10u {vdd})
 
-xreg vdd 0 ireg vddr rcosc_reg
+* code 16 from kit inverters
+xt4 0 0 0 logic logic t4 sky130_fd_sc_hd__inv_1
+xt3 logic 0 0 logic logic t3 sky130_fd_sc_hd__inv_1
+xt2 logic 0 0 logic logic t2 sky130_fd_sc_hd__inv_1
+xt1 logic 0 0 logic logic t1 sky130_fd_sc_hd__inv_1
+xt0 logic 0 0 logic logic t0 sky130_fd_sc_hd__inv_1
 
-* bias sink
-* A ptat voltage over a kit res_high_po gives the current of a beta multiplier built on the same
-* resistor, so that the regulator's I times R_REF sees the same corner as it will in rcosc_bias.
-bptat ptat 0 v = 0.1 * (temper + 273.15) / 300.15
-vsense ptat rb 0
-xrb rb 0 0 sky130_fd_pr__res_high_po w=0.35 l=99.14
-fbias 0 bdt vsense 1
-xbdc bdt bk bd 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbd bd bdt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbm bc bdt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbc ireg_m bk bc 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vbk bks 0 0.9
-rbk bks bk 1k
-vmireg ireg_m ireg 0
+* the whole oscillator is the load: bias, comparator, blank cell and switch logic as built
+xdut vdd 0 t4 t3 t2 t1 t0 clk rcosc
+xff clk 0 0 0 logic logic q sky130_fd_sc_hd__dfxtp_1
+cwire clk 0 20f
 
-* load: nmos sink of 3 or 15 uA and the logic's wire and gate capacitance
-iload 0 ld dc 3u
-xld ld ld 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vmload vddr vl 0
-xlm vl ld 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cload vddr 0 100f
+* vc held through a source resistance, below the lower trip or above the upper one, so the loop
+* rests in one comparator state; ngspice joins top-level elements to inner nets after flattening
+vhold hold 0 0.5
+rhold hold xdut.vc 1k
 
 * loop probes
-* A current across the series resistor at the amplifier input equals a voltage source of that current
-* times the resistor in series with the loop, so iseries and ishunt give Middlebrook's two injections
-* at one point. Both are zero at DC, and the operating point stays the closed loop's.
-iseries xreg.fb xreg.sense dc 0 ac 0
-ishunt 0 xreg.sense dc 0 ac 0
+* iseries across the series resistor at the amplifier input equals a series voltage source of iseries times R_gate in the loop;
+* ishunt is the shunt current at the same point. Both are zero at DC, so the operating point is the closed loop's.
+iseries xdut.xreg.fb xdut.xreg.sense dc 0 ac 0
+ishunt 0 xdut.xreg.sense dc 0 ac 0
 
 .control
 set num_threads=1
-save vddr vdd xreg.fb xreg.sense vsup#branch vmload#branch
+save xdut.vddr vdd xdut.xreg.fb xdut.xreg.sense vsup#branch
 
-* rail and own current at the corner's supply, 3 uA of load
+* rail at the corner's supply
 op
-let vddr_v = v(vddr)
-let reg_ua = 1e6 * (-i(vsup) - i(vmload))
+let vddr_v = v(xdut.vddr)
 print vddr_v
-print reg_ua
 set vddr_op = "$&vddr_v"
 
-* loop gain at 3 and 15 uA
+* loop gain in both comparator states
 set margin_worst = 1000
 set unity_worst = 0
-foreach load 3u 15u
-  alter iload dc = $load
+foreach hold 0.5 1.4
+  alter vhold dc = $hold
   alter @iseries[acmag] = 1
   ac dec 20 1m 1g
-  let vgj = v(xreg.sense)
-  let vdj = v(xreg.fb)
+  let vgj = v(xdut.xreg.sense)
+  let vdj = v(xdut.xreg.fb)
   set jplot = $curplot
   alter @iseries[acmag] = 0
   alter @ishunt[acmag] = 1
@@ -63,7 +57,7 @@ foreach load 3u 15u
   alter @ishunt[acmag] = 0
   let rgate = real({$jplot}.vgj[0] - {$jplot}.vdj[0])
   let tv = -({$jplot}.vgj - rgate) / {$jplot}.vgj
-  let iy = (v(xreg.sense) - v(xreg.fb)) / rgate
+  let iy = (v(xdut.xreg.sense) - v(xdut.xreg.fb)) / rgate
   let ti = -iy / (1 - iy)
   let loop = (tv * ti - 1) / (tv + ti + 2)
   let mag = abs(loop)
@@ -85,7 +79,7 @@ foreach load 3u 15u
     let index = index + 1
   end
   let dc_gain_db = 20 * log10(mag[0])
-  echo "load $load: r_gate $&rgate ohm, loop gain at 1 mHz $&dc_gain_db dB, phase $&phase_dc deg, unity $&unity Hz, margin $&margin deg"
+  echo "vc held at $hold V: r_gate $&rgate ohm, loop gain at 1 mHz $&dc_gain_db dB, phase $&phase_dc deg, unity $&unity Hz, margin $&margin deg"
   * a loop without gain at DC has no margin to give
   if unity > 0 & mag[0] > 10
     if margin < $margin_worst
@@ -101,12 +95,12 @@ let unity_hz = $unity_worst
 print phase_margin_deg
 print unity_hz
 
-* start-up from zero with the supply ramp, at 3 and 15 uA
+* start-up from zero with the supply ramp, in both comparator states
 set start_worst = 0
-foreach load 3u 15u
-  alter iload dc = $load
+foreach hold 0.5 1.4
+  alter vhold dc = $hold
   tran 10n 16u 0 10n uic
-  let final = v(vddr)[length(time) - 1]
+  let final = v(xdut.vddr)[length(time) - 1]
   let band = 0.01 * final
   let vdd90 = -1
   let settle = 0
@@ -118,7 +112,7 @@ foreach load 3u 15u
         let vdd90 = time[index - 1] + (time[index] - time[index - 1]) * (level - v(vdd)[index - 1]) / (v(vdd)[index] - v(vdd)[index - 1])
       end
     end
-    if abs(v(vddr)[index - 1] - final) > band
+    if abs(v(xdut.vddr)[index - 1] - final) > band
       let settle = time[index]
     end
     let index = index + 1
@@ -128,7 +122,7 @@ foreach load 3u 15u
   if abs(final - $vddr_op) > 0.02 | final < 1.3
     let start = 1000
   end
-  echo "load $load: vdd at 90% $&vdd90 s, within 1% from $&settle s, final $&final V"
+  echo "vc held at $hold V: vdd at 90% $&vdd90 s, within 1% from $&settle s, final $&final V"
   if start > $start_worst
     set start_worst = "$&start"
   end
@@ -136,22 +130,24 @@ end
 let start_us = $start_worst
 print start_us
 
-* line regulation at 3 and 15 uA
+* line regulation in both comparator states
 set line_worst = 0
-foreach load 3u 15u
-  alter iload dc = $load
+foreach hold 0.5 1.4
+  alter vhold dc = $hold
   alter vsup dc = 1.62
+  alter vlogic dc = 1.62
   op
-  let low = v(vddr)
+  let low = v(xdut.vddr)
   set low = "$&low"
   alter vsup dc = 1.98
+  alter vlogic dc = 1.98
   op
-  let shift = 1000 * abs(v(vddr) - $low)
+  let shift = 1000 * abs(v(xdut.vddr) - $low)
   * a rail far from its level is not regulating, however still it sits
   if $low < 1.3 | $low > 1.55
     let shift = 1000
   end
-  echo "load $load: vddr $low V at 1.62 V, moves $&shift mV to 1.98 V"
+  echo "vc held at $hold V: vddr $low V at 1.62 V, moves $&shift mV to 1.98 V"
   if shift > $line_worst
     set line_worst = "$&shift"
   end
