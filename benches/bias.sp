@@ -18,19 +18,18 @@ xlireg lireg lireg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 p
 cvtg vtg 0 10f
 
 * loop gain probes
-* The beta multiplier loop runs through two nodes only: vn (nmos diode, gate of the k side)
-* and vp (pmos diode, gate of the mirror). A test current into vn gives t_np = v(vp)/v(vn),
-* one into vp gives t_pn = v(vn)/v(vp), and each ratio is the forward gain of one stage
-* loaded by the next node's own impedance, so their product is the loop gain with the loop
-* left closed. ngspice joins top-level elements to xbias.vn and xbias.vp after flattening.
-iproben 0 xbias.vn dc 0 ac 0
-iprobep 0 xbias.vp dc 0 ac 0
+* Every path of the positive loop passes the series resistor xrl between the diode node vp and the
+* gates vpg. iseries across it equals a series voltage source in the loop; ishunt is a shunt current
+* at vpg. Both are zero at DC, so the operating point is the closed loop's (Middlebrook's double
+* injection). ngspice joins top-level elements to inner nets after flattening.
+iseries xbias.vp xbias.vpg dc 0 ac 0
+ishunt 0 xbias.vpg dc 0 ac 0
 
 .control
 set num_threads=1
 * trapezoidal steps ring in the ammeter currents of this slow transient, so gear is used
 option method=gear
-save vdd xbias.vn xbias.vp vmirp#branch vmirq#branch vmicmp#branch vmireg#branch
+save vdd xbias.vn xbias.vp xbias.vpg vmirp#branch vmirq#branch vmicmp#branch vmireg#branch
 
 op
 let vdd_final = v(vdd)
@@ -41,14 +40,22 @@ set vdd_level = $&vdd_level
 set iref_level = $&iref_level
 set iref_final = $&iref_final
 
-alter @iproben[acmag] = 1
+alter @iseries[acmag] = 1
 ac lin 1 10 10
-let forward_np = v(xbias.vp) / v(xbias.vn)
-alter @iproben[acmag] = 0
-alter @iprobep[acmag] = 1
+let vgj = v(xbias.vpg)
+let vdj = v(xbias.vp)
+set jplot = $curplot
+alter @iseries[acmag] = 0
+alter @ishunt[acmag] = 1
 ac lin 1 10 10
-let forward_pn = v(xbias.vn) / v(xbias.vp)
-let loop_gain = real(ac1.forward_np * forward_pn)
+alter @ishunt[acmag] = 0
+let rgate = real({$jplot}.vgj - {$jplot}.vdj)
+let tv = -({$jplot}.vgj - rgate) / {$jplot}.vgj
+let iy = (v(xbias.vpg) - v(xbias.vp)) / rgate
+let ti = -iy / (1 - iy)
+* the return ratio of a negative loop is positive; this loop is positive, so its gain is the negative part
+let loop = -real((tv * ti - 1) / (tv + ti + 2))
+let loop_gain = mean(loop)
 if $iref_final > 1e-6
   print loop_gain
 end

@@ -7,10 +7,10 @@ xpd2 dp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13
 xpd3 dp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ pmos unit, gm/id 16 at 2 nmos units
 xpd4 dp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ pmos unit, gm/id 16 at 2 nmos units
 xpcd vp vpc dp vdd sky130_fd_pr__pfet_01v8_lvt w=12.75 l=4 ad=3.697 as=3.697 pd=26.08 ps=26.08 $ pmos cascode, gm/id 14
-xpm1 dm vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ pmos unit, mirrors the k side
-xpm2 dm vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ pmos unit, mirrors the k side
-xpm3 dm vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ pmos unit, mirrors the k side
-xpm4 dm vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ pmos unit, mirrors the k side
+xpm1 dm vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ pmos unit, mirrors the k side
+xpm2 dm vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ pmos unit, mirrors the k side
+xpm3 dm vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ pmos unit, mirrors the k side
+xpm4 dm vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ pmos unit, mirrors the k side
 xpcm vn vpc dm vdd sky130_fd_pr__pfet_01v8_lvt w=12.75 l=4 ad=3.697 as=3.697 pd=26.08 ps=26.08 $ pmos cascode, as the diode's
 xnd1 dn vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, gm/id 20, long for matching
 xnd2 dn vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nmos unit, gm/id 20, long for matching
@@ -40,11 +40,14 @@ xnk16 dk vn nb vss sky130_fd_pr__nfet_01v8 w=5.2 l=4 ad=1.508 as=1.508 pd=10.98 
 xnck vp vnc dk vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, as the diode's
 xrb1 nb rb1 vss sky130_fd_pr__res_high_po w=0.35 l=86.18 $ r_b sets the ptat current
 xrb2 rb1 vss vss sky130_fd_pr__res_high_po w=0.35 l=86.18 $ r_b sets the ptat current
+* every copy of vp takes its gate through this resistor, so the bias bench breaks every path of the
+* positive loop there, the feed of the cascode gates included
+xrl vp vpg vss sky130_fd_pr__res_high_po w=0.35 l=9.07 $ series gate resistor, about 10 kohm
 
 * cascode gates
 * the feed of vnc stays uncascoded, so that pulling vp low starts the gates with the core
-xba1 vnc vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ ptat feed of the gate diodes
-xba2 vnc vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ ptat feed of the gate diodes
+xba1 vnc vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ ptat feed of the gate diodes
+xba2 vnc vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ ptat feed of the gate diodes
 xbn1 vnc vnc bn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gm/id 12 at l = 4, leaves each nmos unit about 0.25 V
 xbn2 bn1 vnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ in series for a longer gate
 xbs1 vpc vnc bs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copies the gate diode current
@@ -52,8 +55,8 @@ xbs2 bs1 vnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1
 xbp vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.45 l=4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ gm/id 6, leaves each pmos unit about 0.2 V
 
 * ctat generator, fed from the multiplier
-xpf1 df vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ ptat feed of the sense device
-xpf2 df vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ ptat feed of the sense device
+xpf1 df vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ ptat feed of the sense device
+xpf2 df vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ ptat feed of the sense device
 xpfc cb vpc df vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=4 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ feed cascode, same density
 xns cb ca vss vss sky130_fd_pr__nfet_01v8_lvt w=1.45 l=4 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 $ weak inversion for a steep ctat v_gs
 xnf vq cb ca vss sky130_fd_pr__nfet_01v8_lvt w=2.65 l=2 ad=0.7685 as=0.7685 pd=5.88 ps=5.88 $ follower, weak inversion keeps cb low
@@ -147,8 +150,8 @@ xiregk1 ireg vnc iregd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.5
 xiregk2 ireg vnc iregd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 6.5 units each
 
 * gate drive level
-xpt1 vtg vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ ptat feed of the stack
-xpt2 vtg vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ ptat feed of the stack
+xpt1 vtg vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ ptat feed of the stack
+xpt2 vtg vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=4 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ ptat feed of the stack
 xtu vtg vtg tm vss sky130_fd_pr__nfet_01v8_lvt w=1.35 l=2 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 $ lvt diode, gm/id 20
 xtl tm tm vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ diode, gm/id 20
 

@@ -199,7 +199,7 @@ def netlist(sizes):
         lines.append(fet(f"pd{index}", "dp", "vp", "vdd", "vdd", *pmos, "pmos unit, gm/id 16 at 2 nmos units"))
     lines.append(fet("pcd", "vp", "vpc", "dp", "vdd", *pcascode, f"pmos cascode, gm/id {PMOS_CASCODE_GM_ID}"))
     for index in range(1, CORE_UNITS // PMOS_UNIT_SHARE + 1):
-        lines.append(fet(f"pm{index}", "dm", "vp", "vdd", "vdd", *pmos, "pmos unit, mirrors the k side"))
+        lines.append(fet(f"pm{index}", "dm", "vpg", "vdd", "vdd", *pmos, "pmos unit, mirrors the k side"))
     lines.append(fet("pcm", "vn", "vpc", "dm", "vdd", *pcascode, "pmos cascode, as the diode's"))
     for index in range(1, CORE_UNITS + 1):
         lines.append(fet(f"nd{index}", "dn", "vn", "vss", "vss", *unit, "nmos unit, gm/id 20, long for matching"))
@@ -209,11 +209,14 @@ def netlist(sizes):
                          f"k = {CORE_RATIO}, one diode's width each"))
     lines.append(fet("nck", "vp", "vnc", "dk", "vss", *ncascode, "nmos cascode, as the diode's"))
     lines += resistor_chain("rb", "nb", "vss", *sizes["rb"], "r_b sets the ptat current")
+    lines += ["* every copy of vp takes its gate through this resistor, so the bias bench breaks every path of the",
+              "* positive loop there, the feed of the cascode gates included",
+              f"xrl vp vpg vss sky130_fd_pr__res_high_po w={RES_WIDTH:g} l=9.07 $ series gate resistor, about 10 kohm"]
 
     lines += ["", "* cascode gates",
               "* the feed of vnc stays uncascoded, so that pulling vp low starts the gates with the core"]
     for index in range(1, FEED_UNITS + 1):
-        lines.append(fet(f"ba{index}", "vnc", "vp", "vdd", "vdd", *pmos, "ptat feed of the gate diodes"))
+        lines.append(fet(f"ba{index}", "vnc", "vpg", "vdd", "vdd", *pmos, "ptat feed of the gate diodes"))
     reasons = {"bn": f"gm/id {NMOS_BIAS_GM_ID} at l = 4, leaves each nmos unit about 0.25 V",
                "bs": "copies the gate diode current"}
     for name, top in (("bn", "vnc"), ("bs", "vpc")):
@@ -224,7 +227,7 @@ def netlist(sizes):
 
     lines += ["", "* ctat generator, fed from the multiplier"]
     for index in range(1, FEED_UNITS + 1):
-        lines.append(fet(f"pf{index}", "df", "vp", "vdd", "vdd", *pmos, "ptat feed of the sense device"))
+        lines.append(fet(f"pf{index}", "df", "vpg", "vdd", "vdd", *pmos, "ptat feed of the sense device"))
     lines.append(fet("pfc", "cb", "vpc", "df", "vdd", *sizes["feed_cascode"], "feed cascode, same density"))
     lines.append(fet("ns", "cb", "ca", "vss", "vss", *sizes["sense"], "weak inversion for a steep ctat v_gs"))
     lines.append(fet("nf", "vq", "cb", "ca", "vss", *sizes["follower"], "follower, weak inversion keeps cb low"))
@@ -258,7 +261,7 @@ def netlist(sizes):
 
     lines += ["", "* gate drive level"]
     for index in range(1, FEED_UNITS + 1):
-        lines.append(fet(f"pt{index}", "vtg", "vp", "vdd", "vdd", *pmos, "ptat feed of the stack"))
+        lines.append(fet(f"pt{index}", "vtg", "vpg", "vdd", "vdd", *pmos, "ptat feed of the stack"))
     lines.append(fet("tu", "vtg", "vtg", "tm", "vss", *sizes["stack_high"], "lvt diode, gm/id 20"))
     lines.append(fet("tl", "tm", "tm", "vss", "vss", *sizes["stack_low"], "diode, gm/id 20"))
 
