@@ -41,3 +41,37 @@ Each failure met while the design was built, with its cause and its fix. Figures
 **A follower clamp on CIN does not fit the headroom.** An NMOS follower cannot source into CIN about 0.46 V below VDD: its gate pinned at 1.73 to 1.76 V and CIN fell about 160 mV after each upper trip. Shifting CIN down with a PMOS follower left CIN at 0.77 V at tt and pushed the I_R sink into triode. CIN is still held only by the shunt-feedback first stage.
 
 **nfet_03v3_nvt is no device for a bias diode.** Its w = 4 um bin carried about 1 pA at V_GS = 0 at tt, its w = 0.42 um bin 16 uA, and at w = 0.42 um, l = 0.8 um the current at V_GS = 0 spans about 1 uA (ss, -40 C) to 50 uA (ff, 85 C). It was dropped.
+
+## Revision 2: regulated rail, matched currents, comparator
+
+**Blank cell out of its window on the rail.** Moved from VDD to the regulated rail (1.38 to 1.46 V), the blank cell's delay inverter (PMOS three times the NMOS) switched well below mid-rail, so the blank after a rising decision grew to 15.6 ns and the one after a falling decision fell to 5.1 ns at ff, 85 C (`python3 -m sizing.blank`, first table). The delay inverter's PMOS is now seven times the NMOS (W 3 um), which gives 7.4 to 18.6 ns at every corner and rail end with the 300 um delay resistor.
+
+**Plain output inverter on a lower rail.** PH and PHB now swing to the rail, not to VDD, so the output inverter's PMOS would see 0.2 to 0.6 V of gate drive while off. The buffer is a cross-coupled level shifter, and each CLK edge starts from the latch node that is pulled down, so both edges see the same fight. A bench with PH at 1.4 V gives CLK edges 0.39 and 0.25 ns after PH at tt and 0.63 and 0.28 ns at ss, -40 C, a duty error under 0.3%.
+
+**Regulator's input pair in triode.** The first regulator had NMOS diode loads at 0.64 V against a 0.65 V tail, because the reference is low; the line shift was 2.2 mV, the offset 27 mV and the start-up stuck at 0.84 V. LVT NMOS mirrors in weak inversion fixed it.
+
+**Regulator offset moved with VDD.** An LVT PMOS mirror in the amplifier against a pfet_01v8 pass device put the amplifier's two NMOS outputs at different V_DS, which moved the offset with VDD (0.77 mV of line shift). The mirror is now of the pass device's kind.
+
+**Regulator bias copies followed VDD.** LVT cascodes at L 1 um moved the copies of IREG by 0.2% from 1.62 to 1.98 V. Cascodes at L 4 um with a 150 kOhm drop resistor between the two gates hold each unit about 0.15 V from VDD.
+
+**Regulator start-up slew-limited.** VDDR rising through the Miller capacitor held the pass gate back, so the rail took 2.7 us. A two-unit tail, inputs at gm/ID 8 and a smaller rail capacitor brought it to 1.5 us.
+
+**Regulator input cascode in triode at ff, 85 C.** I times R_C is PTAT while the cascode's V_SG falls when hot, so the cascode lost 58 mV. The drop (0.15 V) and the unit and cascode densities (gm/ID 12 and 18) were chosen from a scan of 18 sizings.
+
+**Model card refused at ff.** BSIM4 stops with "Pclm is not positive" for pfet_01v8_lvt at W 0.55 um, L 4 um at ff. The regulator's inputs run at gm/ID 8, which gives W 0.8 um.
+
+**A dead regulator passed its bench.** With the rail never started, the first regulator bench printed a phase margin of 1000 degrees and a line shift of 0.0006 mV. The bench now fails a loop with no gain and a rail outside 1.3 to 1.55 V.
+
+**Loop break at the pass gate.** A break at the pass device's gate also cut the Miller loop and gave a phase that rose with frequency. The break is a 10 kOhm resistor at the amplifier input, measured by double injection.
+
+**pfet_01v8 too slow for the ramp array.** At gm/ID 8 at ss, -40 C, pfet_01v8 needs a V_SG of 1.38 V, which leaves nothing for the diode's sink. The array is pfet_01v8_lvt, with more area for its larger threshold mismatch (10.5 mV um per device from a 30-seed pair run, against 3.8 mV um for nfet_01v8).
+
+**Gates longer than the kit's bins.** nfet_01v8 at L 40 um stops ngspice with "could not find a valid modelname", because the bins end at L 20 um. Long units are series stacks of two or three devices.
+
+**Longer ramp cascodes made the supply shift worse.** Cascodes at L 1 um (1.1%) and at L 0.5 um with a 0.26 V gate drop (0.27 to 0.60%) moved the currents more than L 0.35 um, because the higher V_SG pushed the units toward triode. L 0.35 um was kept; the currents move 0.22 to 0.42% from 1.62 to 1.98 V with their nodes held, in the same direction for I_R, I_C and I_D.
+
+**Comparator's first transimpedance cut was slow.** The output node of the snap stage sat at megaohms and lagged the input ramp by 5 to 7 ns (t_pH 6.9, t_pL 9.2 ns in the trip fixture at tt). Short output devices (L 0.35 um PMOS, 0.15 um NMOS) brought the delays to 4.0 and 3.5 ns.
+
+**Comparator's cross-coupled pair near its diodes.** At 0.75 of the diode width the gain rose, but the stage's own nodes slowed by as much (7.4 and 9.3 ns). The pair stayed at half the diode width.
+
+**Comparator trip offset.** With a snap pair of W 1 um, L 0.5 um and loads of the same size, the trip current spread 263 nA (sigma, seeds 1 to 12 at ss, -40 C, 1.38 V rail in the trip fixture), about 1.9% of the period.
