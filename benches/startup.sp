@@ -37,7 +37,7 @@ cfwire fclk 0 20f
 set num_threads=1
 set wr_singlescale
 save v(rclk) v(fclk)
-tran 0.25n 30u
+tran 0.25n 22u
 wrdata startup.dat v(rclk)
 wrdata preset.dat v(fclk)
 .endc
