@@ -1,6 +1,6 @@
 """Comparator sizing: the cin level from the gm/ID tables, and delays, trip offset and mismatch from the trip fixture.
 
-    python3 -m sizing.comp [level] [corners] [mismatch]
+    python3 -m sizing.comp [level] [corners] [mismatch] [shares]
 """
 import re
 import statistics
@@ -30,6 +30,20 @@ PERIOD = {"tt": 129e-9, "ss_cold": 165e-9, "ff_hot": 112e-9}
 I_R = 12.5e-6
 SEEDS = range(1, 31)
 
+# device groups for the offset breakdown
+GROUPS = {
+    "bias": ("XPB", "XPBN", "XNB"),
+    "input": ("XN1", "XPLA", "XPLB"),
+    "pair": ("XNA", "XNBB"),
+    "tail": ("XNTA", "XNTB"),
+    "diodes": ("XPDA", "XPDB"),
+    "cross": ("XPCA", "XPCB"),
+    "mirror": ("XP3", "XP4", "XN4", "XN5"),
+    "inverters": ("XI1P", "XI1N", "XI2P", "XI2N"),
+}
+DEVICE = re.compile(r"(?m)^(X\w+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\w+) w=(\S+) l=(\S+)")
+GATE_STEP = 2e-3
+
 
 def level():
     """V_GS of the input device, and of a pfet_01v8_lvt input below vddr, at each corner."""
@@ -55,6 +69,50 @@ def fixture(corner, seed=None, temp=None):
         if name not in found:
             raise spice.SpiceError(f"{tag}: the fixture printed no {name}")
     return found
+
+
+def threshold_sigma(device, width, length):
+    """Threshold sigma of one device in volts, as the kit's mismatch model draws it."""
+    text = (spice.COMBINED / "continuous" / "models_global.spice").read_text()
+    match = re.search(rf"sw_mm_vth0_sky130_fd_pr__{device}\s*=\s*(\S+)", text)
+    sigma = float(match.group(1)) / (width * length) ** 0.5
+    # nfet_01v8 draws its mismatch inside the size-scaled threshold shift, so small devices match far worse than A_VT says
+    if device == "nfet_01v8":
+        sigma *= (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
+    return sigma
+
+
+def shares(corner="ss_cold"):
+    """Offset per device from the trip shift for a small gate step, weighted by the device's threshold sigma.
+
+    Mismatch in the kit is a threshold shift alone, so the shares add in quadrature to the seeded sigma.
+    """
+    netlist = (spice.ROOT / "netlist" / "rcosc_comp.spice").read_text()
+    devices = DEVICE.findall(netlist)
+    stepped = DEVICE.sub(lambda m: f"V{m[1]} G{m[1]} {m[3]} 0\n{m[1]} {m[2]} G{m[1]} {m[4]} {m[5]} sky130_fd_pr__{m[6]} w={m[7]} l={m[8]}",
+                         netlist)
+    text = deck.build(FIXTURE, corner, None, VDDR[corner], None)
+    text = text.replace(netlist, stepped)
+    head, _, _ = text.partition(".control")
+    lines = [".control", "set num_threads=1", "option method=gear", "save v(phr) v(vddr) v(dcx)"]
+    for name, *_ in [("none",)] + devices:
+        if name != "none":
+            lines.append(f"alter @v.xcomp.v{name.lower()}[dc]={GATE_STEP}")
+        lines += ["dc vdcx -0.8 0.8 0.001", "let halfv = 0.5*mean(v(vddr))", "set half = $&halfv",
+                  "meas dc trip find v(dcx) when v(phr)=$half fall=1", f"echo \"trip_{name.lower()} = $&trip\""]
+        if name != "none":
+            lines.append(f"alter @v.xcomp.v{name.lower()}[dc]=0")
+    text = head + "\n".join(lines) + "\n.endc\n.end\n"
+    found = spice.measures(spice.cached(text, RUNS / f"shares_{corner}"))
+    share = {}
+    for name, _, _, _, _, device, width, length in devices:
+        sensitivity = (found[f"trip_{name.lower()}"] - found["trip_none"]) * 1e-6 / GATE_STEP
+        share[name] = sensitivity * threshold_sigma(device, float(width), float(length))
+    rows = [f"{'group':10}{'sigma nA':>9}", *(f"{group:10}{sum(share[n] ** 2 for n in names if n in share) ** 0.5 * 1e9:9.1f}"
+                                             for group, names in GROUPS.items())]
+    rows.append(f"{'total':10}{sum(value ** 2 for value in share.values()) ** 0.5 * 1e9:9.1f}")
+    rows.append("  ".join(f"{name} {value * 1e9:.1f}" for name, value in share.items()))
+    return "\n".join(rows)
 
 
 def corners():
@@ -92,6 +150,8 @@ if __name__ == "__main__":
         out += ["cin level", text, ""]
     if "corners" in parts:
         out += ["trip fixture", corners(), ""]
+    if "shares" in parts:
+        out += ["offset by device group, ss_cold", shares()]
     if "mismatch" in parts:
         text, sigma = mismatch()
         out += ["comparator mismatch", text]

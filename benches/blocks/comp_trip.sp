@@ -54,24 +54,27 @@ let halfv = 0.5*mean(v(vddr))
 set half = $&halfv
 meas dc trip_down find v(dcx) when v(phr)=$half rise=1
 echo "trip_down_ua = $&trip_down"
+set trip_down = $&trip_down
 let hysteresis_na = ($trip_up - trip_down)*1e3
 let offset_na = ($trip_up + trip_down)*500
 echo "hysteresis_na = $&hysteresis_na"
 echo "offset_na = $&offset_na"
 
 * running ramp
+* delays count from the static trip of this sample, and the run is long enough for the loop to settle
+* around a trip offset of a few microamps
 alter ven dc=1
 save v(phr) v(cin) v(ex) v(vddr) i(vicmp)
-tran 10p 900n
+tran 10p 1.2u
 let halfv = 0.5*mean(v(vddr))
 set half = $&halfv
 let tph_sum = 0
 let tpl_sum = 0
 let k = 2
 while k < 5
-  meas tran ex_up when v(ex)=0 rise=$&k
+  meas tran ex_up when v(ex)=$trip_up rise=$&k
   meas tran phr_fall when v(phr)=$half fall=1 from=$&ex_up
-  meas tran ex_down when v(ex)=0 fall=$&k
+  meas tran ex_down when v(ex)=$trip_down fall=$&k
   meas tran phr_rise when v(phr)=$half rise=1 from=$&ex_down
   let tph_sum = tph_sum + phr_fall - ex_up
   let tpl_sum = tpl_sum + phr_rise - ex_down
