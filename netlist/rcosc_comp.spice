@@ -11,7 +11,7 @@ XNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 XPLA X ICMP VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ load unit
 XPLB X ICMP VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ load unit
 XN1 X CIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 6 ua/um keeps cin above 0.65 v at ff, 85 c with 1 ff of gate
-XRF X CIN VSS sky130_fd_pr__res_high_po w=0.35 l=150 $ about 150 kohm; longer loads cin with its own plate capacitance
+XRF X CIN VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ about 300 kohm; the trip offset is the snap stage's offset over this value
 
 * snap stage
 XNA A X T VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair, 0.5 um2 within the cin budget
@@ -26,11 +26,12 @@ XPCB B A VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=
 * 0.75 of the diode both delays grew at tt in the trip fixture
 
 * rail-to-rail output
-* short devices keep z at a low impedance: with l=0.5 on both sides z lagged the ramp by about 5 ns
+* short pmos keep a and b fast; the nmos mirror is long because a minimum nfet_01v8 draws about 55 mV of
+* threshold sigma in the kit and set most of the trip offset
 XP3 Z B VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ pull-up
 XP4 D1 A VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ same as xp3, so the edges match
-XN4 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror diode
-XN5 Z D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one to one pull-down
+XN4 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror diode, long for matching
+XN5 Z D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one to one pull-down, long for matching
 
 * inverters
 XI1P ZN Z VDDR VDDR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum load on z

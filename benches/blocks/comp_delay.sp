@@ -1,12 +1,9 @@
 rcosc_comp delay in the running core loop
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* supplies through their source resistance; the decision path sits on vddr, the comparator on its own ammeter
-.param vddr=1.42
+* supply through its source resistance; the decision path sits on the regulated rail, the comparator on its own ammeter
 vsup sup 0 {vdd}
 rsup sup vdd 10
-vrail rail 0 {vddr}
-rrail rail vddr 10
 vicmp vddr vddc 0
 vlogic logic 0 {vdd}
 
@@ -18,9 +15,10 @@ xt1 logic 0 0 logic logic t1 sky130_fd_sc_hd__inv_1
 xt0 logic 0 0 logic logic t0 sky130_fd_sc_hd__inv_1
 
 * core with cin split into the transconductor and reference sides
-xbias vdd 0 irc irr icmp vtg rcosc_bias
+xbias vdd 0 irp irq icmp ireg vtg rcosc_bias
+xreg vdd 0 ireg vddr rcosc_reg
 xgm vddr 0 vc cinm ph phb vtg t4 t3 t2 t1 t0 rcosc_gm
-xramp vdd 0 irc irr vc cinr ph phb rcosc_ramp
+xramp vdd 0 irp irq vc cinr ph phb rcosc_ramp
 vm1 cin cinm 0
 vmr cinr cin 0
 xcomp vddc 0 cin icmp phr rcosc_comp
@@ -28,7 +26,7 @@ xblank vddr 0 phr ph phb rcosc_blank
 xcint vc 0 sky130_fd_pr__cap_mim_m3_1 w=36.5 l=36.5
 
 * clock buffer, counter pin and wire loads
-xbuf vdd 0 ph clk rcosc_buf
+xbuf vdd 0 ph phb clk rcosc_buf
 xff clk 0 0 0 logic logic q sky130_fd_sc_hd__dfxtp_1
 cwire clk 0 20f
 cwvc vc 0 8f
@@ -37,8 +35,9 @@ cwph ph 0 5f
 cwphb phb 0 5f
 cwphr phr 0 2f
 cwvtg vtg 0 6f
-cwirc irc 0 4f
-cwirr irr 0 4f
+cwirp irp 0 4f
+cwirq irq 0 4f
+cwireg ireg 0 4f
 cwicmp icmp 0 4f
 
 * vc is held for the threshold sweeps and let go for the transient
@@ -48,12 +47,13 @@ rhold hold vc {rhold}
 
 * preset state for the transient, as in the osc bench
 .nodeset v(xbias.vp)={vdd-0.45} v(xbias.vn)=0.59 v(xbias.vq)={vdd-0.45} v(xbias.vc)=0.59
++ v(xbias.vnc)=0.8 v(xbias.vpc)={vdd-0.8}
 .ic v(vc)={vstart}
 
 .control
 set num_threads=1
 option method=gear
-save v(vc) v(ph) v(cin) v(vddc) i(vm1) i(vmr) i(vicmp)
+save v(vc) v(ph) v(phr) v(cin) v(vddc) i(vm1) i(vmr) i(vicmp)
 
 * static thresholds from the first zero of the excess current in each direction
 dc vhold 0.5 1.3 2m
@@ -99,22 +99,28 @@ end
 let period_spread_ns = (longest - shortest)*1e9
 
 * delays from the threshold crossing of vc to the next edge of ph, over the same periods
+* phr splits each delay into the comparator's part and the blank cell's part
 let tph_sum = 0
 let tpl_sum = 0
+let phr_sum = 0
 let k = 3
 while k < 7
   meas tran vc_up when v(vc)=$vrh rise=$&k
   set vc_up = $&vc_up
   meas tran ph_fall when v(ph)=$half fall=1 from=$vc_up
+  meas tran phr_fall when v(phr)=$half fall=1 from=$vc_up
   meas tran vc_down when v(vc)=$vrl fall=$&k
   set vc_down = $&vc_down
   meas tran ph_rise when v(ph)=$half rise=1 from=$vc_down
+  meas tran phr_rise when v(phr)=$half rise=1 from=$vc_down
   let tph_sum = tph_sum + ph_fall - vc_up
   let tpl_sum = tpl_sum + ph_rise - vc_down
+  let phr_sum = phr_sum + phr_fall - vc_up + phr_rise - vc_down
   let k = k + 1
 end
 let tph_ns = tph_sum/4*1e9
 let tpl_ns = tpl_sum/4*1e9
+let comp_ns = phr_sum/4*1e9
 let share_pct = 200*(tph_ns + tpl_ns)*1e-9/period
 
 * slope of the excess current before the last threshold crossing of vc in each direction
@@ -140,6 +146,7 @@ let cin_below_mv = ($cin_trip - cin_min)*1e3
 let cin_above_mv = (cin_max - $cin_trip)*1e3
 let swing_mv = ($vrh - $vrl)*1e3
 echo "tph_ns = $&tph_ns"
+echo "comp_ns = $&comp_ns"
 echo "tpl_ns = $&tpl_ns"
 echo "idd_ua = $&idd_ua"
 echo "cin_swing_mv = $&cin_swing_mv"
