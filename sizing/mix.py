@@ -21,14 +21,13 @@ PROCESS_CORNER = {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot"}
 
 
 def run_point(job):
-    folder, process, code, temp, share_ir, share_ic = job
+    folder, process, code, temp, ramp = job
     passives = spice.CORNERS[PROCESS_CORNER[process]][1]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(spice.header(process, passives, temp, 1.8))
-    sizes = currents.size(share_ic, share_ir)
     leaves = "".join((spice.ROOT / "netlist" / f"{name}.spice").read_text()
                      for name in ("rcosc_bias", "rcosc_reg", "rcosc_gm", "rcosc_comp", "rcosc_blank", "rcosc_buf"))
-    (folder / "cells.spice").write_text(leaves + currents.netlist(sizes))
+    (folder / "cells.spice").write_text(leaves + ramp)
     return trim.simulate((folder / "header.spice", folder / "cells.spice", folder, code, temp, 1.8))
 
 
@@ -57,10 +56,13 @@ def main(argv=None):
     codes = {key: int(value) for key, value in (item.split("=") for item in args.codes.split(","))}
     share_ic, share_ir = currents.CTAT_SHARE["ic"], currents.CTAT_SHARE["ir"]
     shares = (share_ir, share_ir + args.trial)
-    jobs = [(spice.BUILD / "mix" / f"{process}_c{code}_r{share:.4f}_t{temp}", process, code, temp, share, share_ic)
-            for process, code in codes.items() for share in shares for temp in TEMPS]
+    ramps = {share: currents.netlist(currents.size(share_ic, share)) for share in shares}
+    keys = [(process, code, temp, share) for process, code in codes.items() for share in shares for temp in TEMPS]
+    jobs = [(spice.BUILD / "mix" / f"{process}_c{code}_r{share:.4f}_t{temp}", process, code, temp, ramps[share])
+            for process, code, temp, share in keys]
     with ThreadPoolExecutor(args.workers) as pool:
-        found = dict(zip([(job[1], job[3], job[4]) for job in jobs], pool.map(run_point, jobs)))
+        found = {(process, temp, share): value
+                 for (process, _, temp, share), value in zip(keys, pool.map(run_point, jobs))}
 
     print(f"drift at 1.8 V from whole-circuit runs; ctat share of i_c {share_ic:.4f}")
     slopes = {}

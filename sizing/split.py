@@ -93,7 +93,7 @@ def bench(process, passives, temp, supplies, logic, probes=False, seed=None, sto
     lines += [f"xdut {pins} 0 t4 t3 t2 t1 t0 clk rcosc_split",
               "xff clk 0 0 0 logic logic q sky130_fd_sc_hd__dfxtp_1", "cwire clk 0 20f",
               nodesets(supplies.get("xbias", NOMINAL))]
-    saves = ["v(clk)"] + (["i(xdut.vprobe_cin)", "i(xdut.vprobe_vc)", "v(xdut.ph)"] if probes else [])
+    saves = ["v(clk)"] + (["v.xdut.vprobe_cin#branch", "v.xdut.vprobe_vc#branch", "v(xdut.ph)"] if probes else [])
     lines += [".control", "set num_threads=1", "set wr_singlescale", "save " + " ".join(saves),
               f"tran 0.1n {stop}", "wrdata wave.dat " + " ".join(saves), ".endc", ".end"]
     return "\n".join(lines) + "\n"
