@@ -56,13 +56,28 @@ option method=gear
 save v(vc) v(ph) v(phr) v(cin) v(vddc) i(vm1) i(vmr) i(vicmp)
 
 * static thresholds from the first zero of the excess current in each direction
+* the point after the zero has already flipped the well and stepped the excess, so a coarse sweep puts the
+* interpolated zero up to a step early; each threshold is found again on a 20 uV sweep that starts outside
+* the hysteresis window, where the loop has one state only
 dc vhold 0.5 1.3 2m
+let excess = i(vmr) - i(vm1)
+meas dc vrh when excess=0 fall=1
+set vrh = $&vrh
+dc vhold 1.3 0.5 -2m
+let excess = i(vmr) - i(vm1)
+meas dc vrl when excess=0 rise=1
+set vrl = $&vrl
+let from = $vrl - 10m
+let upto = $vrh + 4m
+dc vhold $&from $&upto 20u
 let excess = i(vmr) - i(vm1)
 meas dc vrh when excess=0 fall=1
 meas dc cin_trip find v(cin) when excess=0 fall=1
 set vrh = $&vrh
 set cin_trip = $&cin_trip
-dc vhold 1.3 0.5 -2m
+let from = $vrh + 10m
+let upto = $vrl - 4m
+dc vhold $&from $&upto -20u
 let excess = i(vmr) - i(vm1)
 meas dc vrl when excess=0 rise=1
 set vrl = $&vrl
