@@ -8,7 +8,7 @@ xblank vddr VSS phr ph phb rcosc_blank
 xbuf VDD VSS ph phb CLK rcosc_buf
 
 * integrating capacitor, top plate on vc
-xcint vc VSS sky130_fd_pr__cap_mim_m3_1 w=37.24 l=37.24 $ 2.796 pF, code 16 at 7.66 MHz at tt (sizing.trimchain)
+xcint vc VSS sky130_fd_pr__cap_mim_m3_1 w=37.55 l=37.55 $ 2.843 pF, code 16 at 7.64 MHz at tt (sizing.trimchain)
 
 * estimated wire loads
 cwvc vc VSS 8f

@@ -36,13 +36,13 @@ XMD PWB VC PWB VSS sky130_fd_pr__nfet_01v8_lvt w=1.36 l=0.5 ad=0.3944 as=0.3944 
 
 * degeneration, w=2; the base sits at the top so that the trim switches sit near vss
 * bits 0 to 3 are binary in ohms with each switch's own on-resistance and the segment's head resistance counted,
-* 495 ohm a step; bit 4 is 1.27 steps longer than sixteen, so that code 16 sits at the centre at tt (sizing.trimchain)
-XR5 VS T4 VSS sky130_fd_pr__res_high_po w=2 l=92.96 $ base, R at code 31
-XR4 T4 T3 VSS sky130_fd_pr__res_high_po w=2 l=51.94 $ bit 4
-XR3 T3 T2 VSS sky130_fd_pr__res_high_po w=2 l=23.73 $ bit 3
-XR2 T2 T1 VSS sky130_fd_pr__res_high_po w=2 l=11.56 $ bit 2
-XR1 T1 T0 VSS sky130_fd_pr__res_high_po w=2 l=5.47 $ bit 1
-XR0 T0 VSS VSS sky130_fd_pr__res_high_po w=2 l=2.42 $ bit 0
+* 473 ohm a step; bit 4 is 1.26 steps longer than sixteen, so that code 16 sits at the centre at tt (sizing.trimchain)
+XR5 VS T4 VSS sky130_fd_pr__res_high_po w=2 l=97.41 $ base, R at code 31
+XR4 T4 T3 VSS sky130_fd_pr__res_high_po w=2 l=49.54 $ bit 4
+XR3 T3 T2 VSS sky130_fd_pr__res_high_po w=2 l=22.63 $ bit 3
+XR2 T2 T1 VSS sky130_fd_pr__res_high_po w=2 l=11.01 $ bit 2
+XR1 T1 T0 VSS sky130_fd_pr__res_high_po w=2 l=5.19 $ bit 1
+XR0 T0 VSS VSS sky130_fd_pr__res_high_po w=2 l=2.29 $ bit 0
 
 * trim switches, each shorts its segment when its bit is 1
 XS4 T4 G4 T3 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ w=20 keeps the on-resistance near 100 ohm, counted in the segment lengths

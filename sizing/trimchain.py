@@ -24,7 +24,7 @@ GM = spice.ROOT / "netlist" / "rcosc_gm.spice"
 TOP = spice.ROOT / "netlist" / "rcosc.spice"
 PROCESSES = {"tt": "nom", "ss": "high", "ff": "low"}
 CODES = (0, 16, 31)
-TARGET_MHZ, CENTRE_MHZ = 8.0, 7.66
+TARGET_MHZ, CENTRE_MHZ = 8.0, 7.64
 SPARE = 1.0025
 SEGMENT = re.compile(r"(?m)^X(R\d) (\S+) (\S+) VSS sky130_fd_pr__res_high_po w=(\S+) l=([\d.]+)")
 SWITCH_OHMS = 100.0
