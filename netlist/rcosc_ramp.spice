@@ -3,7 +3,7 @@
 * pmos array, one row, common centroid between end dummies
 * D R R C F R R R R R C F R R P Q R R R C F R R R R R C F R R R' R' R R R F C R R R R R F C R R R Q P R R F C R R R R R F C R R D
 * P ptat diode, Q ctat diode, R i_r, C i_c, F i_d feed, ' odd width, D dummy
-* i_r 22 ptat and 17 ctat units and one odd pair 1.59/1.59 um, i_c 5 ptat and 3 ctat units, i_d feed 5 ptat and 3 ctat units
+* i_r 20 ptat and 19 ctat units and one odd pair 2.76/0.42 um, i_c 5 ptat and 3 ctat units, i_d feed 5 ptat and 3 ctat units
 XPD0A PD0S1 VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ dummy
 XPD0B VDD VDD PD0S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA1A PA1S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
@@ -36,24 +36,24 @@ XPA14A PA14S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as
 XPA14B XP GP PA14S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA15A PA15S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ ctat diode unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA15B XQ IRQ PA15S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA16A PA16S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA16B XR GP PA16S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA17A PA17S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA17B XR IRQ PA17S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA18A PA18S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA18B XR GP PA18S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA16A PA16S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA16B XR IRQ PA16S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA17A PA17S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA17B XR GP PA17S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA18A PA18S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA18B XR IRQ PA18S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA19A PA19S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_c ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA19B XC GP PA19S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA20A PA20S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_d feed ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA20B XF GP PA20S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA21A PA21S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA21B XR IRQ PA21S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA22A PA22S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA22B XR GP PA22S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA23A PA23S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA23B XR IRQ PA23S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA24A PA24S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA24B XR GP PA24S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA21A PA21S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA21B XR GP PA21S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA22A PA22S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA22B XR IRQ PA22S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA23A PA23S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA23B XR GP PA23S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA24A PA24S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA24B XR IRQ PA24S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA25A PA25S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA25B XR GP PA25S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA26A PA26S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_c ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
@@ -64,10 +64,10 @@ XPA28A PA28S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 a
 XPA28B XR IRQ PA28S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA29A PA29S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA29B XR GP PA29S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA30A PA30S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.59 l=10.75 ad=0.4611 as=0.4611 pd=3.76 ps=3.76 $ i_r, odd width sets the ctat share
-XPA30B XR IRQ PA30S1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.59 l=10.75 ad=0.4611 as=0.4611 pd=3.76 ps=3.76 $ stacked for a longer gate
-XPA31A PA31S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.59 l=10.75 ad=0.4611 as=0.4611 pd=3.76 ps=3.76 $ i_r, odd width sets the ctat share
-XPA31B XR GP PA31S1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.59 l=10.75 ad=0.4611 as=0.4611 pd=3.76 ps=3.76 $ stacked for a longer gate
+XPA30A PA30S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ i_r, odd width sets the ctat share
+XPA30B XR IRQ PA30S1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stacked for a longer gate
+XPA31A PA31S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.76 l=10.75 ad=0.8004 as=0.8004 pd=6.1 ps=6.1 $ i_r, odd width sets the ctat share
+XPA31B XR GP PA31S1 VDD sky130_fd_pr__pfet_01v8_lvt w=2.76 l=10.75 ad=0.8004 as=0.8004 pd=6.1 ps=6.1 $ stacked for a longer gate
 XPA32A PA32S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA32B XR IRQ PA32S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA33A PA33S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
@@ -84,28 +84,28 @@ XPA38A PA38S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 a
 XPA38B XR IRQ PA38S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA39A PA39S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA39B XR GP PA39S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA40A PA40S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA40B XR GP PA40S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA41A PA41S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA41B XR IRQ PA41S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA40A PA40S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA40B XR IRQ PA40S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA41A PA41S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA41B XR GP PA41S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA42A PA42S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_d feed ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA42B XF GP PA42S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA43A PA43S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_c ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA43B XC GP PA43S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA44A PA44S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA44B XR GP PA44S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA45A PA45S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA45B XR IRQ PA45S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA46A PA46S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA46B XR GP PA46S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA44A PA44S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA44B XR IRQ PA44S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA45A PA45S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA45B XR GP PA45S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA46A PA46S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA46B XR IRQ PA46S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA47A PA47S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ ctat diode unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA47B XQ IRQ PA47S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA48A PA48S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ ptat diode unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA48B XP GP PA48S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA49A PA49S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA49B XR IRQ PA49S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA50A PA50S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA50B XR GP PA50S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA49A PA49S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA49B XR GP PA49S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA50A PA50S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA50B XR IRQ PA50S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA51A PA51S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_d feed ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA51B XF IRQ PA51S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA52A PA52S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_c ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch

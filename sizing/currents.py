@@ -27,7 +27,7 @@ DUMP_UNITS = 9                     # dump bias, one unit above I_D
 NMOS_UNITS_PER_ID = 4
 
 # ctat shares of each output; the I_D feed takes the share of I_C so that the diodes cancel in I_C/I_D
-CTAT_SHARE = {"ic": 6 / 16, "ir": 7 / 16}
+CTAT_SHARE = {"ic": 6 / 16, "ir": 0.4775}
 
 GM_ID = 8.0                        # every matched mirror, at the mismatch corner
 MATCH_CORNER = ("ss", -40, 1.62)

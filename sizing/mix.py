@@ -8,6 +8,7 @@ the trial step, at each process corner's code; the slope of each corner is then 
 and the share that puts the worst drift of the three corners lowest is chosen.
 """
 import argparse
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -86,11 +87,10 @@ def main(argv=None):
     print(f"ctat share of i_r {best:.4f}: predicted worst drift {best_worst:.3f}% over the three corners")
     if args.write:
         source = spice.ROOT / "sizing" / "currents.py"
-        text = source.read_text()
-        old = f'CTAT_SHARE = {{"ic": {currents.CTAT_TEXT["ic"]}, "ir": {currents.CTAT_TEXT["ir"]}}}'
-        if old not in text:
-            raise SystemExit(f"{source} no longer holds {old}")
-        source.write_text(text.replace(old, f'CTAT_SHARE = {{"ic": {currents.CTAT_TEXT["ic"]}, "ir": {best:.4f}}}'))
+        text, count = re.subn(r'(?m)^(CTAT_SHARE = \{"ic": [^,]+, "ir": )[^}]+\}', rf"\g<1>{best:.4f}}}", source.read_text())
+        if count != 1:
+            raise SystemExit(f"{source} holds no CTAT_SHARE line to set")
+        source.write_text(text)
         currents.NETLIST.write_text(currents.netlist(currents.size(share_ic, best)))
         print(f"wrote the share into {source} and {currents.NETLIST}")
     return 0
