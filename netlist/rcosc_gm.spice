@@ -32,7 +32,7 @@ XKC VS PH VS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.2
 * the plate steps from v_s to 0 when the well steps from 0 to v_s, so its charge on vc cancels that of m1's gate-to-body capacitance
 XSD0 PWB PHN VS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the body switches, so the plate steps with the well
 XSD1 PWB PHBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the body switches, so the plate steps with the well
-XMD PWB VC PWB VSS sky130_fd_pr__nfet_01v8_lvt w=1.36 l=0.5 ad=0.3944 as=0.3944 pd=3.3 ps=3.3 $ zero net charge per trip in core_inject
+XMD PWB VC PWB VSS sky130_fd_pr__nfet_01v8_lvt w=1.36 l=0.5 ad=0.3944 as=0.3944 pd=3.3 ps=3.3 $ zero net charge per trip, measured on the first circuit
 
 * degeneration, w=2; the base sits at the top so that the trim switches sit near vss
 * bits 0 to 3 are binary in ohms with each switch's own on-resistance and the segment's head resistance counted,

@@ -1,19 +1,24 @@
-"""Prints every block's sizes and the plan tables, from the kit tables and block runs."""
-import importlib
+"""Runs every sizing script in turn and prints its report: python3 -m sizing."""
+import subprocess
 import sys
 
-from sizing import tables
+from sizing import spice, tables
 
-BLOCKS = ("bias", "core", "comp", "buf")
+# each script reports without writing; the whole-circuit ones (trimchain, mix, headroom) take minutes
+SCRIPTS = ("bias", "reg", "currents", "comp", "blank", "buf", "trimchain", "mix", "headroom")
 
 
 def main():
     tables.build_all()
-    for name in BLOCKS:
-        module = importlib.import_module(f"sizing.{name}")
-        print(f"== {name}")
-        print(module.report())
-        print()
+    failed = []
+    for name in SCRIPTS:
+        print(f"== {name}", flush=True)
+        if subprocess.run([sys.executable, "-m", f"sizing.{name}"], cwd=spice.ROOT).returncode:
+            failed.append(name)
+        print(flush=True)
+    if failed:
+        print("failed: " + ", ".join(failed), file=sys.stderr)
+        return 1
     return 0
 
 
