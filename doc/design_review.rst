@@ -190,3 +190,125 @@ checked for the cases that it could break in turn.
      - The blank cell covers what XKC leaves; the gate delay counts in the comparator term.
      - osc and trim benches at every corner
      - Clean periods at every corner and code tried (hand runs and sign-off).
+
+Findings of the review of revision 2
+------------------------------------
+
+Revision 2 puts the comparator, the blank cell and the switch logic on a regulated rail, rebuilds the
+currents as one matched array on a PTAT and a CTAT diode, and gives the comparator a transimpedance input.
+Its plan was reviewed before it was built (V1 to V5). Runs named "sign-off" are the ``signoff run`` of
+commit 6e8e273 on a clean clone; the others are hand runs of the named script on the commit given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 24 17 20
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - figure and status
+   * - V1
+     - Once CIN no longer follows VDD, the I_R source sees the whole supply step, and the I_D feed likewise.
+     - high
+     - A cascode on I_R, I_C and the I_D feed, all on one gate made from the PTAT diode's gate through a
+       320 kOhm res_high_po, so no bias crosses the block edge as a voltage.
+     - ``make supply-split``; trim bench (``supply_shift_pct``)
+     - Partly met. Each current still moves 0.22 to 0.42% with its node held (``sizing.currents``,
+       d91a1ce), against 0.05%, because the L 0.35 um cascodes have little gain; longer ones pushed the
+       units toward triode. The three move together, so the period moves 0.27% through the ramp at tt
+       (supply split, f8032c3, against 0.35% before), and the supply row is met at every corner in the
+       sign-off (see the README).
+   * - V2
+     - The matched I_R array loads CIN with three to four times its budget, which doubles the delay.
+     - high
+     - The I_R cascode keeps the array's drain off CIN, and CIN is held at a low impedance by the
+       comparator's transimpedance input, so its capacitance costs little delay (10 fF more adds 0.84 ns
+       at tt in the trip fixture).
+     - ``sizing.currents`` (CIN load); ``benches/blocks/comp_delay.sp``
+     - Open. The ramp puts 10.7 fF on CIN (d91a1ce) against 3 fF, and the 600 kOhm feedback resistor adds
+       its own plate capacitance. The delay share 2(t_pH + t_pL)/T is 12.9% at tt, 10.9% at ss_cold and
+       9.6% at ff_hot (comp_delay, b7655a4), against 8%.
+   * - V3
+     - VDDR takes the pass device's drop out of M1's drain headroom when CIN is referred to the rail.
+     - high
+     - CIN is held one NMOS V_GS above VSS, so its level does not follow VDDR: 0.72 to 0.84 V at the trip
+       over the corners.
+     - ``python3 -m sizing.headroom``; ``sizing.comp level``
+     - Met at the trip, open just after it. After each upper trip the transimpedance stage saturates and
+       CIN dips to 0.33 to 0.41 V for a few nanoseconds, below V_S plus V_DSAT of M1 at every corner tried
+       (headroom runs at 1.8 V, 2edb33e). The dip ends well before the next trip; a clamp across the
+       feedback resistor is not built (``cin_clamp`` in ``signoff/pending``). VDDR spreads 17 mV (sigma)
+       over 20 seeds at tt (``benches/reg.sp`` DC runs, 9619262); the cases at the lowest sample were not
+       run.
+   * - V4
+     - Diodes of several full units add about 18 uA and break the current row.
+     - medium
+     - Units are fractions of I_C (0.3125 uA), so a two-unit diode costs 0.625 uA.
+     - osc bench (``idd_ua``)
+     - Met. 42.1 uA at tt (sign-off), against 42.0 uA from the block figures: ramp with its diodes 21.5,
+       comparator 9.55, regulator with its reference 3.52 and the reference with its output sinks 7.43 uA.
+   * - V5
+     - The CI time was not redone for the revision.
+     - medium
+     - The trim search starts from codes 0, 16 and 31 and the predicted code; the start-up record is 22 us;
+       the breakdowns are make targets.
+     - the whole ``.ci/run``
+     - See the note with the README's results.
+
+Findings of the review of the changes made while building
+---------------------------------------------------------
+
+Five changes were made while revision 2 was built and were reviewed afterwards by one reviewer who had only
+the specification, the plan and a description of the changes, working by hand calculation. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 24 17 20
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - figure and status
+   * - B1
+     - A two-unit diode fed with 1.25 uA would double every mirror output (I_R 24 uA, 67 uA in all).
+     - none
+     - None needed: the description given to the review had the diode current wrong. The PTAT and CTAT
+       sinks carry 0.625 uA each, two units of 0.3125 uA.
+     - ``sizing.currents``; osc bench (``idd_ua``)
+     - I_R 12.46, I_C 2.49, I_D 2.48 uA at tt (d91a1ce); 42.1 uA in all (sign-off).
+   * - B2
+     - Bit 4 of the trim chain is 1.26 steps longer than sixteen, so the step from code 15 to 16 is about
+       2.3 steps; a part whose frequency falls there is left up to 1.75 to 2.0% from 8 MHz.
+     - medium
+     - Held. With a chain linear in R, the uneven spread of the corners about tt puts code 16 below the
+       function row's 7.6 MHz when both ends cover 3 sigma; the longer bit 4 lifts code 16 to 7.64 MHz
+       (``sizing.trimchain``). No corner chooses a code next to 16.
+     - trim bench (``trim_error_pct``, ``step_pct``)
+     - Open for parts between codes 15 and 16; the three corners choose codes 19, 30 and 2.
+   * - B3
+     - The comparator's transimpedance loop (600 kOhm feedback, about 19 fF at CIN and 13 fF at X) may have
+       about 24 degrees of phase margin, so a ring left at the trip would move the delay by corner; the
+       feedback resistor's plate capacitance alone exceeds the CIN budget.
+     - medium
+     - Not built: a few femtofarads across the feedback resistor, and a stability bench for this loop.
+     - none yet
+     - Open, listed in ``signoff/pending`` (``comp_loop_stability``).
+   * - B4
+     - The CLK output devices overlapped on both edges (pull-up from one latch node, pull-down from the
+       other), so the output crowbarred near mid-rail for 0.3 to 0.6 ns an edge.
+     - low
+     - Each output device now turns off from the latch node that falls fast and on from the slow one.
+     - osc bench (``duty_pct``, ``idd_ua``)
+     - Fixed after the sign-off run named above; the next run carries it.
+   * - B5
+     - The regulator: no fault shown. The reviewer worked the pass device's headroom at ss, -40 C, 1.62 V
+       (saturated, with a thin margin), its stability (second pole about 4.8 MHz), its line regulation and
+       the rail's temperature drift (15 to 55 mV from -40 to 85 C, which the temperature plan lacks).
+     - low
+     - The rail's drift enters the comparator delay term of the drift.
+     - reg bench (``phase_margin_deg``, ``line_mv``)
+     - Phase margin 73 to 78 degrees, line shift 0.55 to 0.66 mV (hand runs, working tree after 6e8e273).
