@@ -1,7 +1,7 @@
 .subckt rcosc_ramp VDD VSS IRP IRQ VC CIN PH PHB
 
 * pmos array, one row, common centroid between end dummies
-* D R R C F R R R R R C F R R P Q R R R C F R R R R R C F R R R' R' R R R F C R R R R R F C R R R Q P R R F C R R R R R F C R R D
+* D R R C F P Q R R R R R C F P Q R R R R R C F P Q R R R R R C F P Q R R R' R' R R R Q P F C R R R R R Q P F C R R R R R Q P F C R R R R R Q P F C R R D
 * P ptat diode, Q ctat diode, R i_r, C i_c, F i_d feed, ' odd width, D dummy
 * i_r 20 ptat and 19 ctat units and one odd pair 2.76/0.42 um, i_c 5 ptat and 3 ctat units, i_d feed 5 ptat and 3 ctat units
 XPD0A PD0S1 VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ dummy
@@ -14,24 +14,24 @@ XPA3A PA3S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0
 XPA3B XC GP PA3S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA4A PA4S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_d feed ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA4B XF GP PA4S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA5A PA5S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA5B XR GP PA5S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA6A PA6S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA6B XR IRQ PA6S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA5A PA5S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ ptat diode unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA5B XP GP PA5S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA6A PA6S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ ctat diode unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA6B XQ IRQ PA6S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA7A PA7S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA7B XR GP PA7S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA8A PA8S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA8B XR IRQ PA8S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA9A PA9S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA9B XR GP PA9S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA10A PA10S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_c ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA10B XC IRQ PA10S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA11A PA11S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_d feed ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA11B XF IRQ PA11S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA12A PA12S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA12B XR IRQ PA12S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA13A PA13S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA13B XR GP PA13S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA10A PA10S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA10B XR IRQ PA10S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA11A PA11S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA11B XR GP PA11S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA12A PA12S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_c ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA12B XC IRQ PA12S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA13A PA13S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_d feed ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA13B XF IRQ PA13S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA14A PA14S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ ptat diode unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA14B XP GP PA14S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA15A PA15S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ ctat diode unit, gm/id 8 at ss, -40 C, area from the pair mismatch
@@ -42,76 +42,76 @@ XPA17A PA17S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as
 XPA17B XR GP PA17S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA18A PA18S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA18B XR IRQ PA18S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA19A PA19S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_c ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA19B XC GP PA19S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA20A PA20S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_d feed ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA20B XF GP PA20S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA21A PA21S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA21B XR GP PA21S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA22A PA22S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA22B XR IRQ PA22S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA23A PA23S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA23B XR GP PA23S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA24A PA24S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA24B XR IRQ PA24S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA19A PA19S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA19B XR GP PA19S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA20A PA20S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA20B XR IRQ PA20S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA21A PA21S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_c ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA21B XC GP PA21S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA22A PA22S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_d feed ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA22B XF GP PA22S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA23A PA23S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ ptat diode unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA23B XP GP PA23S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA24A PA24S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ ctat diode unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA24B XQ IRQ PA24S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA25A PA25S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA25B XR GP PA25S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA26A PA26S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_c ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA26B XC IRQ PA26S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA27A PA27S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_d feed ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA27B XF IRQ PA27S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA26A PA26S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA26B XR IRQ PA26S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA27A PA27S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA27B XR GP PA27S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA28A PA28S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA28B XR IRQ PA28S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA29A PA29S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA29B XR GP PA29S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA30A PA30S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ i_r, odd width sets the ctat share
-XPA30B XR IRQ PA30S1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stacked for a longer gate
-XPA31A PA31S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.76 l=10.75 ad=0.8004 as=0.8004 pd=6.1 ps=6.1 $ i_r, odd width sets the ctat share
-XPA31B XR GP PA31S1 VDD sky130_fd_pr__pfet_01v8_lvt w=2.76 l=10.75 ad=0.8004 as=0.8004 pd=6.1 ps=6.1 $ stacked for a longer gate
-XPA32A PA32S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA32B XR IRQ PA32S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA33A PA33S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA33B XR GP PA33S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA30A PA30S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_c ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA30B XC IRQ PA30S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA31A PA31S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_d feed ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA31B XF IRQ PA31S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA32A PA32S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ ptat diode unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA32B XP GP PA32S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA33A PA33S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ ctat diode unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA33B XQ IRQ PA33S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA34A PA34S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA34B XR IRQ PA34S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA35A PA35S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_d feed ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA35B XF GP PA35S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA36A PA36S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_c ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA36B XC GP PA36S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA37A PA37S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA37B XR GP PA37S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA35A PA35S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA35B XR GP PA35S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA36A PA36S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ i_r, odd width sets the ctat share
+XPA36B XR IRQ PA36S1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stacked for a longer gate
+XPA37A PA37S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.76 l=10.75 ad=0.8004 as=0.8004 pd=6.1 ps=6.1 $ i_r, odd width sets the ctat share
+XPA37B XR GP PA37S1 VDD sky130_fd_pr__pfet_01v8_lvt w=2.76 l=10.75 ad=0.8004 as=0.8004 pd=6.1 ps=6.1 $ stacked for a longer gate
 XPA38A PA38S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA38B XR IRQ PA38S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA39A PA39S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA39B XR GP PA39S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA40A PA40S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA40B XR IRQ PA40S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA41A PA41S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA41B XR GP PA41S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA42A PA42S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_d feed ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA42B XF GP PA42S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA43A PA43S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_c ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA43B XC GP PA43S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA44A PA44S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA44B XR IRQ PA44S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA41A PA41S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ ctat diode unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA41B XQ IRQ PA41S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA42A PA42S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ ptat diode unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA42B XP GP PA42S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA43A PA43S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_d feed ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA43B XF GP PA43S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA44A PA44S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_c ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA44B XC GP PA44S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA45A PA45S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA45B XR GP PA45S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA46A PA46S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA46B XR IRQ PA46S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA47A PA47S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ ctat diode unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA47B XQ IRQ PA47S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA48A PA48S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ ptat diode unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA48B XP GP PA48S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA47A PA47S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA47B XR GP PA47S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA48A PA48S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA48B XR IRQ PA48S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA49A PA49S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA49B XR GP PA49S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA50A PA50S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA50B XR IRQ PA50S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA51A PA51S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_d feed ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA51B XF IRQ PA51S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA52A PA52S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_c ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA52B XC IRQ PA52S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA53A PA53S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA53B XR GP PA53S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA50A PA50S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ ctat diode unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA50B XQ IRQ PA50S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA51A PA51S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ ptat diode unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA51B XP GP PA51S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA52A PA52S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_d feed ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA52B XF GP PA52S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA53A PA53S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_c ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA53B XC GP PA53S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA54A PA54S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA54B XR IRQ PA54S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA55A PA55S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
@@ -120,14 +120,38 @@ XPA56A PA56S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 a
 XPA56B XR IRQ PA56S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPA57A PA57S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
 XPA57B XR GP PA57S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA58A PA58S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_d feed ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA58B XF GP PA58S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA59A PA59S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_c ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA59B XC GP PA59S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA60A PA60S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA60B XR IRQ PA60S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
-XPA61A PA61S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
-XPA61B XR GP PA61S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA58A PA58S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA58B XR IRQ PA58S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA59A PA59S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ ctat diode unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA59B XQ IRQ PA59S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA60A PA60S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ ptat diode unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA60B XP GP PA60S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA61A PA61S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_d feed ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA61B XF IRQ PA61S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA62A PA62S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_c ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA62B XC IRQ PA62S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA63A PA63S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA63B XR GP PA63S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA64A PA64S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA64B XR IRQ PA64S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA65A PA65S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA65B XR GP PA65S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA66A PA66S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA66B XR IRQ PA66S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA67A PA67S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA67B XR GP PA67S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA68A PA68S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ ctat diode unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA68B XQ IRQ PA68S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA69A PA69S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ ptat diode unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA69B XP GP PA69S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA70A PA70S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_d feed ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA70B XF GP PA70S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA71A PA71S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_c ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA71B XC GP PA71S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA72A PA72S1 IRQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ctat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA72B XR IRQ PA72S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
+XPA73A PA73S1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ i_r ptat unit, gm/id 8 at ss, -40 C, area from the pair mismatch
+XPA73B XR GP PA73S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 XPD1A PD1S1 VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ dummy
 XPD1B VDD VDD PD1S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 
@@ -138,10 +162,7 @@ XPKC PC IRP XC VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436
 XPKF NR IRP XF VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ i_d feed cascode, as the i_c one
 XPKP GP IRP XP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ptat diode cascode
 XPKQ IRQ IRP XQ VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ctat diode cascode
-XRG1 GP RG1 VSS sky130_fd_pr__res_high_po w=0.35 l=79.32 $ 0.2 V at the ptat diode current sets the units' v_sd
-XRG2 RG1 RG2 VSS sky130_fd_pr__res_high_po w=0.35 l=79.32 $ 0.2 V at the ptat diode current sets the units' v_sd
-XRG3 RG2 RG3 VSS sky130_fd_pr__res_high_po w=0.35 l=79.32 $ 0.2 V at the ptat diode current sets the units' v_sd
-XRG4 RG3 IRP VSS sky130_fd_pr__res_high_po w=0.35 l=79.32 $ 0.2 V at the ptat diode current sets the units' v_sd
+XRG1 GP IRP VSS sky130_fd_pr__res_high_po w=0.35 l=79.32 $ 0.2 V at the ptat diode current sets the units' v_sd
 
 * discharge mirror, nfet_01v8 units under nfet_01v8_lvt cascodes on the same gate
 * order: dummy, out, diode, out, diode, diode, out, diode, out, dummy

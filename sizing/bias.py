@@ -19,8 +19,8 @@ RUNS = spice.BUILD / "bias" / "sizing"
 UNIT_CURRENT = 1.25e-6 / 16
 
 # units of each output sink and how many of them are ptat; the rest are ctat
-OUTPUT_UNITS = {"IRP": 8, "IRQ": 8, "ICMP": 16, "IREG": 13}
-PTAT_UNITS = {"IRP": 8, "IRQ": 0, "ICMP": 5, "IREG": 13}
+OUTPUT_UNITS = {"IRP": 32, "IRQ": 32, "ICMP": 16, "IREG": 13}
+PTAT_UNITS = {"IRP": 32, "IRQ": 0, "ICMP": 5, "IREG": 13}
 OUTPUTS = ("IRP", "IRQ", "ICMP", "IREG")
 REGULATOR_LOAD = "sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 

@@ -22,7 +22,7 @@ I_C = 2.5e-6
 M_RATIO = 5
 UNITS_PER_IC = 8                   # pmos units of one I_C
 UNIT = I_C / UNITS_PER_IC
-DIODE_UNITS = 2                    # pmos units in the ptat diode, and in the ctat diode
+DIODE_UNITS = 8                    # pmos units in each diode: the array's gates (about 20 pF a diode) settle with 8 units' gm in about 1 us
 DUMP_UNITS = 9                     # dump bias, one unit above I_D
 NMOS_UNITS_PER_ID = 4
 

@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
          / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice")
 TARGET_MHZ = 8.0
-STOP = 3.0e-6
+STOP = 2.5e-6
 SKIP = 3
 ENDS = (0, 16, 31)
 TEMPS = (-40, -10, 27, 55, 85)
