@@ -38,3 +38,16 @@ First circuit, commit 56f6420, seeds 1 to 30 at ss, -40 C, 1.62 V, code 16:
 The in-loop currents are medians of the pin currents over whole periods, so switching transients widen them against a DC run of the blocks alone (3.7, 4.2 and 5.5% for I_R, I_C and I_D in that run), and the fitted exponents are lower than the period equation's because the currents are correlated. The fit still shows that the residual, dominated by the comparator's snap stage, was the larger part.
 
 For the revision the blocks were split on their own benches instead: the DC spread of the currents is 0.53% for I_R/I_C and 0.71% for I_C/I_D (`python3 -m sizing.currents`, commit d91a1ce, seeds 1 to 30 at ss, -40 C, 1.62 V), and the comparator's trip fixture, in which only the comparator carries mismatch, gives a trip-current sigma of 24.8 nA and a delay sigma of 0.56 ns, together 0.72% of the period (`python3 -m sizing.comp mismatch`, commit b7655a4). The whole circuit's spread is the mismatch row of the sign-off run given in the README.
+
+## Crossings
+
+Each block's shortest bench was run once at the crossings of the ranges that no sign-off corner reaches (`make crossings`, `python3 -m sizing.crossings`, on the netlists of commit ff68c22). Every bench ran and printed its figures; the comparator's in-loop bench and the whole oscillator ran clean at all four.
+
+| crossing | bias loop gain, start (us) | rail (V), phase margin (deg), line (mV) | I_R, I_C, I_D (uA) | code 16 (MHz), duty (%), current (uA) |
+|---|---|---|---|---|
+| ss devices, high R and C, -40 C, 1.98 V | 0.276, 0 | 1.482, 76.7, 0.66 | 11.62, 2.27, 2.26 | 6.17, 49.5, 40.2 |
+| ff devices, low R and C, 85 C, 1.62 V | 0.291, 1.2 | 1.384, 73.9, 0.63 | 14.25, 2.91, 2.90 | 8.45, 49.6, 51.9 |
+| ss devices, low R and C, -40 C, 1.62 V | 0.288, 0.97 | 1.513, 77.1, 0.66 | 16.08, 3.14, 3.12 | 9.78, 49.4, 55.1 |
+| ff devices, high R and C, 85 C, 1.98 V | 0.280, 0.20 | 1.348, 76.5, 0.68 | 10.34, 2.11, 2.11 | 5.39, 49.6, 38.1 |
+
+At ff devices with high R and C, code 16 runs at 5.39 MHz, under the function row's 5.6 MHz; the case is listed in `signoff/pending` (`crossing_ff_high_rc`). The blank cell's times at 1.38 and 1.46 V stayed within 9.9 to 18.6 ns at every crossing.
