@@ -25,7 +25,9 @@ cwire clk 0 20f
 set num_threads=1
 set wr_singlescale
 save v(clk)
-tran 0.1n 2.5u
+* truncation-error factor 1 instead of ngspice's 7, with a 0.5 ns step: within 0.01% of a 0.05 ns run
+option trtol=1
+tran 0.5n 2.5u
 wrdata mismatch.dat v(clk)
 .endc
 .end

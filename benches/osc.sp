@@ -28,7 +28,9 @@ cwire clk 0 20f
 set num_threads=1
 set wr_singlescale
 save v(clk) vsup#branch
-tran 0.1n 3.5u
+* truncation-error factor 1 instead of ngspice's 7, with a 0.5 ns step: within 0.01% of a 0.05 ns run
+option trtol=1
+tran 0.5n 3.5u
 wrdata osc.dat v(clk) vsup#branch
 .endc
 .end

@@ -37,7 +37,9 @@ cfwire fclk 0 20f
 set num_threads=1
 set wr_singlescale
 save v(rclk) v(fclk)
-tran 0.25n 22u
+* truncation-error factor 1 instead of ngspice's 7, with a 0.5 ns step: within 0.01% of a 0.05 ns run
+option trtol=1
+tran 0.5n 22u
 wrdata startup.dat v(rclk)
 wrdata preset.dat v(fclk)
 .endc

@@ -13,7 +13,8 @@ XPLB X ICMP VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd
 XN1 X CIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 6 ua/um keeps cin above 0.65 v at ff, 85 c with 1 ff of gate
 * two segments keep the cin end of the poly at the 300 um share of its substrate capacitance
 XRFA X XM VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ 300 kohm a segment; the trip offset is the snap stage's offset over 600 kohm
-XRFB XM CIN VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ second 300 kohm; twice the transimpedance cut the delay at the same current
+XRFB XM FB VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ second 300 kohm; twice the transimpedance cut the delay at the same current
+XRFC FB CIN VSS sky130_fd_pr__res_high_po w=0.35 l=2.7 $ about 3 kohm, 0.5% of the feedback: the loop's break point in the stability bench
 
 * snap stage
 XNA A X T VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair, 0.5 um2 within the cin budget

@@ -1,4 +1,5 @@
 .subckt rcosc_ramp VDD VSS IRP IRQ VC CIN PH PHB
+* written by python3 -m sizing.currents --write: change the generator, not this file
 
 * pmos array, one row, common centroid between end dummies
 * D R R C F P Q R R R R R C F P Q R R R R R C F P Q R R R R R C F P Q R R R' R' R R R Q P F C R R R R R Q P F C R R R R R Q P F C R R R R R Q P F C R R D
@@ -156,12 +157,13 @@ XPD1A PD1S1 VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=
 XPD1B VDD VDD PD1S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ stacked for a longer gate
 
 * pmos cascodes on one gate, the ptat diode's drain less its current times the gate resistor
-* the i_r cascode keeps the array's drain off cin
-XPKR CIN IRP XR VDD sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 ad=0.609 as=1.218 pd=4.78 ps=8.98 $ i_r cascode, small drain on cin
-XPKC PC IRP XC VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ i_c cascode, the density of the i_r one
-XPKF NR IRP XF VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ i_d feed cascode, as the i_c one
-XPKP GP IRP XP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ptat diode cascode
-XPKQ IRQ IRP XQ VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ctat diode cascode
+* the i_r cascode keeps the array's drain off cin; cin's swing after each trip reaches the array's
+* drain divided by the cascode's gain, so its width is a trade of that against its own drain on cin
+XPKR CIN IRP XR VDD sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 ad=1.218 as=2.436 pd=8.98 ps=17.38 $ i_r cascode, w 8.4 cut the supply shift at ff, 85 C from 0.61 to 0.38% (code 2)
+XPKC PC IRP XC VDD sky130_fd_pr__pfet_01v8_lvt w=10.08 l=1 ad=2.923 as=2.923 pd=20.74 ps=20.74 $ i_c cascode, weak inversion and l 1 for gain at the top of the ramp
+XPKF NR IRP XF VDD sky130_fd_pr__pfet_01v8_lvt w=10.08 l=1 ad=2.923 as=2.923 pd=20.74 ps=20.74 $ i_d feed cascode, as the i_c one
+XPKP GP IRP XP VDD sky130_fd_pr__pfet_01v8_lvt w=10.08 l=1 ad=2.923 as=2.923 pd=20.74 ps=20.74 $ ptat diode cascode, as the i_c one
+XPKQ IRQ IRP XQ VDD sky130_fd_pr__pfet_01v8_lvt w=10.08 l=1 ad=2.923 as=2.923 pd=20.74 ps=20.74 $ ctat diode cascode, as the i_c one
 XRG1 GP IRP VSS sky130_fd_pr__res_high_po w=0.35 l=79.32 $ 0.2 V at the ptat diode current sets the units' v_sd
 
 * discharge mirror, nfet_01v8 units under nfet_01v8_lvt cascodes on the same gate

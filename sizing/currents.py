@@ -40,8 +40,11 @@ NMOS_SHARE_IC_ID = 0.15            # part of the I_C/I_D variance given to the n
 
 PMOS = "pfet_01v8_lvt"
 NMOS = "nfet_01v8"
-CASCODE_LENGTH = 0.35
-R_CASCODE_WIDTH = 4.2              # i_r cascode, two fingers on one shared drain
+CASCODE_LENGTH = 0.35              # i_r cascode: the shortest lvt gate, for the least drain on cin
+R_CASCODE_WIDTH = 8.4              # i_r cascode, two fingers on one shared drain
+# i_c, i_d feed and diode cascodes: a long, wide gate in weak inversion for a high gm ro, since the
+# array's drains hold about 100 fF each and the cascode's gain alone keeps them off the output swing
+ARRAY_CASCODE = (1.0, 10.08)       # L, W in um
 NMOS_CASCODE = ("nfet_01v8_lvt", 1.0, 2.0)
 PTAT_DROP = 0.2                    # V across the gate resistor of the pmos cascodes at tt, 27 C
 AREA_SIDE = 0.29
@@ -232,7 +235,8 @@ def netlist(sizes):
 
     drains = {"P": "XP", "Q": "XQ", "R": "XR", "C": "XC", "F": "XF"}
     gates = {"P": "GP", "Q": "IRQ"}
-    lines = [".subckt rcosc_ramp VDD VSS IRP IRQ VC CIN PH PHB", ""]
+    lines = [".subckt rcosc_ramp VDD VSS IRP IRQ VC CIN PH PHB",
+             "* written by python3 -m sizing.currents --write: change the generator, not this file", ""]
     mix_text = ", ".join(f"{LABELS[key]} {mixes[key]['ptat']} ptat and {mixes[key]['ctat']} ctat units"
                          + (f" and one odd pair {mixes[key]['odd_ptat']:g}/{mixes[key]['odd_ctat']:g} um"
                             if mixes[key]["odd_ctat"] else "") for key in ("R", "C", "F"))
@@ -263,17 +267,17 @@ def netlist(sizes):
         lines += unit(name, drains[base], gate, "VDD", psize, f"{LABELS[base]} {kind} {reason}")
     lines += unit("PD1", "VDD", "VDD", "VDD", psize, "dummy")
 
-    cascode_width = grid(R_CASCODE_WIDTH / M_RATIO)
+    clength, cwidth = ARRAY_CASCODE
     lines += ["", "* pmos cascodes on one gate, the ptat diode's drain less its current times the gate resistor",
-              "* the i_r cascode keeps the array's drain off cin"]
+              "* the i_r cascode keeps the array's drain off cin; cin's swing after each trip reaches the array's",
+              "* drain divided by the cascode's gain, so its width is a trade of that against its own drain on cin"]
     lines.append(fet("PKR", "CIN", "IRP", "XR", "VDD", PMOS, CASCODE_LENGTH, R_CASCODE_WIDTH,
-                     "i_r cascode, small drain on cin", fingers=2))
-    lines.append(fet("PKC", "PC", "IRP", "XC", "VDD", PMOS, CASCODE_LENGTH, cascode_width,
-                     f"i_c cascode, the density of the i_r one"))
-    lines.append(fet("PKF", "NR", "IRP", "XF", "VDD", PMOS, CASCODE_LENGTH, cascode_width,
-                     "i_d feed cascode, as the i_c one"))
-    lines.append(fet("PKP", "GP", "IRP", "XP", "VDD", PMOS, CASCODE_LENGTH, MIN_WIDTH, "ptat diode cascode"))
-    lines.append(fet("PKQ", "IRQ", "IRP", "XQ", "VDD", PMOS, CASCODE_LENGTH, MIN_WIDTH, "ctat diode cascode"))
+                     "i_r cascode, w 8.4 cut the supply shift at ff, 85 C from 0.61 to 0.38% (code 2)", fingers=2))
+    lines.append(fet("PKC", "PC", "IRP", "XC", "VDD", PMOS, clength, cwidth,
+                     "i_c cascode, weak inversion and l 1 for gain at the top of the ramp"))
+    lines.append(fet("PKF", "NR", "IRP", "XF", "VDD", PMOS, clength, cwidth, "i_d feed cascode, as the i_c one"))
+    lines.append(fet("PKP", "GP", "IRP", "XP", "VDD", PMOS, clength, cwidth, "ptat diode cascode, as the i_c one"))
+    lines.append(fet("PKQ", "IRQ", "IRP", "XQ", "VDD", PMOS, clength, cwidth, "ctat diode cascode, as the i_c one"))
     ohms, segments = sizes["gate_resistor"]
     lines += resistor_chain("RG", "GP", "IRP", ohms, segments,
                             f"{PTAT_DROP:g} V at the ptat diode current sets the units' v_sd")

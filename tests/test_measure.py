@@ -109,3 +109,10 @@ def test_supply_spread_in_either_order():
     assert measure.supply_spread({1.62: 8.02, 1.8: 8.0, 1.98: 7.96}) == pytest.approx(0.75)
     with pytest.raises(measure.MeasureError):
         measure.supply_spread({1.62: 8.0, 1.98: 8.1})
+
+
+def test_settled_skip_counts_rises_before_the_start(clock):
+    rises = measure.crossings(clock["time"], clock["clk"], 0.9, "rise")
+    start = 0.5 * (rises[4] + rises[5])
+    assert measure.settled_skip(clock["time"], clock["clk"], 0.9, start, 2) == 5
+    assert measure.settled_skip(clock["time"], clock["clk"], 0.9, 0.0, 3) == 3

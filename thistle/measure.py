@@ -60,6 +60,12 @@ def periods(time, value, level, skip=2):
     return np.diff(rises)[skip:], rises[skip:]
 
 
+def settled_skip(time, value, level, start, skip=2):
+    """Periods to skip so that the first one kept starts at or after `start`, and never fewer than `skip`."""
+    rises = crossings(time, value, level, "rise")
+    return max(skip, int(np.count_nonzero(rises < start)))
+
+
 def frequency(time, value, level, skip=2):
     """Mean frequency in Hz over whole periods."""
     spans, rises = periods(time, value, level, skip)

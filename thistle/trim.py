@@ -22,6 +22,10 @@ CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "s
 TARGET_MHZ = 8.0
 STOP = 2.5e-6
 SKIP = 3
+SETTLE = 1.0e-6                    # periods before 1 us are not counted (the rail's sag at the start)
+# ngspice's truncation-error factor trtol at 1 instead of its default 7, with a 0.5 ns step: within 0.01% of a
+# 0.05 ns run at ff, 27 C, code 2, where the default factor with a 0.1 ns step reads 0.03% low
+STEP = "0.5n"
 ENDS = (0, 16, 31)
 TEMPS = (-40, -10, 27, 55, 85)
 SUPPLY_TEMPS = (27, -40, 85)
@@ -52,8 +56,8 @@ def deck(header, netlist, code, temp, vdd):
     body = [f"trim code {code} at {temp} C and {vdd} V", f".include {header}", f".include {netlist}",
             f".include {CELLS}", (ROOT / "netlist" / "rcosc.spice").read_text()]
     body += fixture(code, temp, vdd)
-    body += [".control", "set num_threads=1", "set wr_singlescale", "save v(clk)",
-             f"tran 0.1n {STOP}", "wrdata clk.dat v(clk)", ".endc", ".end"]
+    body += [".control", "set num_threads=1", "set wr_singlescale", "option trtol=1", "save v(clk)",
+             f"tran {STEP} {STOP}", "wrdata clk.dat v(clk)", ".endc", ".end"]
     return "\n".join(body) + "\n"
 
 
@@ -70,7 +74,8 @@ def simulate(job):
     if not used or any(abs(float(value) - temp) > 1e-6 for value in used):
         raise BenchError(f"{folder}: the run did not use {temp} C (log says {used})")
     wave = measure.read_wrdata(folder / "clk.dat", ["clk"])
-    return measure.frequency(wave["time"], wave["clk"], vdd / 2, SKIP) / 1e6
+    skip = measure.settled_skip(wave["time"], wave["clk"], vdd / 2, SETTLE, SKIP)
+    return measure.frequency(wave["time"], wave["clk"], vdd / 2, skip) / 1e6
 
 
 class Runner:

@@ -1,0 +1,108 @@
+rcosc_comp: loop gain of the comparator's transimpedance stage at its upper trip
+.include netlist/rcosc.spice
+
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supply through its source resistance, pins on the same supply
+vsup vs 0 {vdd}
+rsup vs vdd 10
+vlogic logic 0 {vdd}
+
+* code 16 from kit inverters
+xt4 0 0 0 logic logic t4 sky130_fd_sc_hd__inv_1
+xt3 logic 0 0 logic logic t3 sky130_fd_sc_hd__inv_1
+xt2 logic 0 0 logic logic t2 sky130_fd_sc_hd__inv_1
+xt1 logic 0 0 logic logic t1 sky130_fd_sc_hd__inv_1
+xt0 logic 0 0 logic logic t0 sky130_fd_sc_hd__inv_1
+
+* the whole oscillator: the ramp's I_R source and M1 load cin as they do in the running loop
+xdut vdd 0 t4 t3 t2 t1 t0 clk rcosc
+xff clk 0 0 0 logic logic q sky130_fd_sc_hd__dfxtp_1
+cwire clk 0 20f
+
+* vc held through a source resistance; ngspice joins top-level elements to inner nets after flattening
+vhold hold 0 0.3
+rhold hold xdut.vc 1k
+
+* operating point in the charging state (ph high, phb low), the state in which vc reaches the upper trip;
+* inside the hysteresis window both states solve, and these nodesets choose the charging one
+.nodeset v(xdut.xbias.vp)={vdd-0.45} v(xdut.xbias.vn)=0.59 v(xdut.xbias.vq)={vdd-0.45} v(xdut.xbias.vc)=0.59
++ v(xdut.xbias.vnc)=0.8 v(xdut.xbias.vpc)={vdd-0.8} v(xdut.vddr)=1.42
++ v(xdut.ph)=1.42 v(xdut.phb)=0 v(xdut.phr)=1.42
+
+* loop probes
+* Every path around the transimpedance loop (cin, xn1, x, the feedback resistor, cin) passes the series
+* resistor xrfc between the feedback resistor's end fb and cin. iseries across it equals a series voltage
+* source in the loop; ishunt is a shunt current at cin. Both are zero at DC, so the operating point is the
+* closed loop's (Middlebrook's double injection).
+iseries xdut.xcomp.fb xdut.cin dc 0 ac 0
+ishunt 0 xdut.cin dc 0 ac 0
+
+.control
+set num_threads=1
+save xdut.cin xdut.xcomp.fb xdut.xcomp.x xdut.ph xdut.vddr
+
+* upper trip: the first fall of ph as vc rises from the charging state
+dc vhold 0.3 1.4 1m
+let half = 0.5 * v(xdut.vddr)[0]
+meas dc vrh when v(xdut.ph)=half fall=1
+set vrh = $&vrh
+let hold = $vrh - 3m
+set hold = $&hold
+alter vhold dc = $hold
+
+* the operating point 3 mV below the trip must be in the charging state, with x near cin
+op
+let ph_op = v(xdut.ph)
+let x_minus_cin_mv = 1e3 * (v(xdut.xcomp.x) - v(xdut.cin))
+let cin_op = v(xdut.cin)
+print ph_op x_minus_cin_mv cin_op
+
+alter @iseries[acmag] = 1
+ac dec 20 1k 10g
+let vgj = v(xdut.cin)
+let vdj = v(xdut.xcomp.fb)
+set jplot = $curplot
+alter @iseries[acmag] = 0
+alter @ishunt[acmag] = 1
+ac dec 20 1k 10g
+alter @ishunt[acmag] = 0
+let rbreak = real({$jplot}.vgj[0] - {$jplot}.vdj[0])
+let tv = -({$jplot}.vgj - rbreak) / {$jplot}.vgj
+let iy = (v(xdut.cin) - v(xdut.xcomp.fb)) / rbreak
+let ti = -iy / (1 - iy)
+let loop = (tv * ti - 1) / (tv + ti + 2)
+let mag = abs(loop)
+let phase = 180 / pi * cph(loop)
+let phase = phase - 360 * floor(phase[0] / 360 + 0.5)
+let f = real(frequency)
+let unity = -1
+let margin = -1
+let index = 1
+while index < length(f)
+  if unity < 0
+    if mag[index] < 1 & mag[index - 1] >= 1
+      let weight = ln(mag[index - 1]) / (ln(mag[index - 1]) - ln(mag[index]))
+      let unity = exp(ln(f[index - 1]) + weight * (ln(f[index]) - ln(f[index - 1])))
+      let cross = phase[index - 1] + weight * (phase[index] - phase[index - 1])
+      let cross = cross - 360 * floor(cross / 360 + 0.5)
+      * distance of the phase at unity gain from -180 degrees, on whichever side; the feedback resistor's
+      * distributed capacitance gives the loop a lead above 1 MHz, so the phase there can be above zero
+      let margin = 180 - abs(cross)
+    end
+  end
+  let index = index + 1
+end
+let dc_gain_db = 20 * log10(mag[0])
+echo "vc held at $hold V (trip $vrh V): r_break $&rbreak ohm, loop gain at 1 kHz $&dc_gain_db dB, unity $&unity Hz, margin $&margin deg"
+* a loop without gain, or an operating point in the wrong state, has no margin to give
+if unity < 0 | mag[0] < 3 | ph_op < half
+  let margin = -1
+end
+let phase_margin_deg = margin
+let unity_hz = unity
+print phase_margin_deg
+print unity_hz
+print dc_gain_db
+.endc
+.end
