@@ -215,11 +215,13 @@ commit 6e8e273 on a clean clone; the others are hand runs of the named script on
      - A cascode on I_R, I_C and the I_D feed, all on one gate made from the PTAT diode's gate through a
        320 kOhm res_high_po, so no bias crosses the block edge as a voltage.
      - ``make supply-split``; trim bench (``supply_shift_pct``)
-     - Partly met. Each current still moves 0.22 to 0.42% with its node held (``sizing.currents``,
-       d91a1ce), against 0.05%, because the L 0.35 um cascodes have little gain; longer ones pushed the
-       units toward triode. The three move together, so the period moves 0.27% through the ramp at tt
-       (supply split, f8032c3, against 0.35% before), and the supply row is met at every corner in the
-       sign-off (see the README).
+     - Partly met. With their nodes held the currents move 0.13 to 0.25% (``sizing.currents``, 0fdb741)
+       against 0.05%. The larger part of the supply shift is not the currents' own: CIN's swing after each
+       trip reaches the I_R array's drain through its cascode and moves the comparator's delay with VDD
+       (delay fixture with only the ramp's supply moved, ff, 85 C, code 2: 0.49 ns, 0.61% of the period).
+       A wider I_R cascode and L 1 um cascodes elsewhere cut it to 0.38% there; the supply row is still
+       missed at tt (0.56%, hand trim run of 0fdb741) and is listed, with the boosters tried, in
+       ``doc/failures.md`` and ``signoff/pending``.
    * - V2
      - The matched I_R array loads CIN with three to four times its budget, which doubles the delay.
      - high
@@ -227,7 +229,7 @@ commit 6e8e273 on a clean clone; the others are hand runs of the named script on
        comparator's transimpedance input, so its capacitance costs little delay (10 fF more adds 0.84 ns
        at tt in the trip fixture).
      - ``sizing.currents`` (CIN load); ``benches/blocks/comp_delay.sp``
-     - Open. The ramp puts 10.7 fF on CIN (d91a1ce) against 3 fF, and the 600 kOhm feedback resistor adds
+     - Open. The ramp puts 11.1 fF on CIN at 1 MHz (0fdb741; 10.7 fF at d91a1ce) against 3 fF, and the 600 kOhm feedback resistor adds
        its own plate capacitance. The delay share 2(t_pH + t_pL)/T is 12.9% at tt, 10.9% at ss_cold and
        9.6% at ff_hot (comp_delay, b7655a4), against 8%.
    * - V3
@@ -294,9 +296,12 @@ the specification, the plan and a description of the changes, working by hand ca
        about 24 degrees of phase margin, so a ring left at the trip would move the delay by corner; the
        feedback resistor's plate capacitance alone exceeds the CIN budget.
      - medium
-     - Not built: a few femtofarads across the feedback resistor, and a stability bench for this loop.
-     - none yet
-     - Open, listed in ``signoff/pending`` (``comp_loop_stability``).
+     - A stability bench: a 3 kOhm break resistor between the feedback resistor and CIN, double injection
+       across it, VC held 3 mV below the upper trip in the charging state, the whole oscillator as the load.
+     - ``benches/comp_loop.sp``; project row ``comp_loop_stability`` (at least 45 degrees)
+     - The hand estimate did not hold: 153.9 degrees at tt, 143.5 at ss_cold and 178.4 at ff_hot, unity
+       gain 33 to 44 MHz, 42 to 44 dB at 1 kHz (hand runs of the bench on 0fdb741). The feedback resistor's
+       distributed capacitance gives the loop a phase lead above 1 MHz. The sign-off figures are in the README.
    * - B4
      - The CLK output devices overlapped on both edges (pull-up from one latch node, pull-down from the
        other), so the output crowbarred near mid-rail for 0.3 to 0.6 ns an edge.

@@ -75,3 +75,11 @@ Each failure met while the design was built, with its cause and its fix. Figures
 **Comparator's cross-coupled pair near its diodes.** At 0.75 of the diode width the gain rose, but the stage's own nodes slowed by as much (7.4 and 9.3 ns). The pair stayed at half the diode width.
 
 **Comparator trip offset.** With a snap pair of W 1 um, L 0.5 um and loads of the same size, the trip current spread 263 nA (sigma, seeds 1 to 12 at ss, -40 C, 1.38 V rail in the trip fixture), about 1.9% of the period.
+
+**Ramp diodes too slow to settle.** With two-unit diodes the array's gates (about 20 pF a diode) settled in several microseconds, and the ramped start-up at ss, -40 C took 19.6 us against 20. Diodes of eight units, fed 2.5 uA each from the reference, settle in about 1 us, and the same start-up took 13.0 us (hand runs of ff68c22).
+
+**Supply row missed through the I_R cascode.** The CI sign-off of 8603cf8 gave a supply shift of 0.53% at ff (limit 0.5%). The period's shift did not come from the currents: held at their nodes they move together, so their own share of the period is under 0.05%. With only the ramp on a moving supply, in the delay fixture at ff, 85 C, code 2, the comparator's delay fell 0.49 ns from 1.62 to 1.98 V and the frequency rose 0.61%. After each trip CIN swings about 300 mV, and through a plain cascode of little gain at 1.62 V that swing reaches the I_R array's drain, about 100 fF, which then loads CIN on the next approach; an ideal regulated cascode in the same fixture cut the shift to 0.05%. A narrower I_R cascode (1.16%) and a smaller gate drop (0.86%) made it worse; a cascode twice as wide cut it to 0.41%, and with the other cascodes lengthened to 0.38%; four times as wide gave 0.37%. The I_R cascode was kept at twice the width, with the other cascodes lengthened (next note): the trim bench then gives a supply shift of 0.56% at tt (85 C, code 19), 0.36% at ff and 0.18% at ss (hand runs of 0fdb741), so the row is still missed at tt. A booster was tried and dropped: a five-device amplifier holding the array's drain at the PTAT diode's drain, compensated with 50 fF to about 15 MHz, gave -0.05% at tt, 85 C and -0.16% at ff, 85 C in the delay fixture and 0.37% and 0.22% in the trim bench at tt and ff, but 1.48% at ss, where the period rose with VDD and the drift grew to -3.75%; its input device had V_DS 0.12 V against V_DSAT 0.07 V at ss, 27 C, 1.62 V, and longer inputs (W 0.42, L 4 um) gave 1.68% at ss. A lower-threshold follower between the amplifier and the cascode's gate, which gives that device 0.8 V, still left 1.23% at ss and raised tt to 0.52% (hand trim runs of each netlist), so the cause at ss is not the headroom and was not found. A booster compensated to about 4 MHz left 0.39% in the delay fixture at ff, and an ideal one with a 160 ns time constant 0.29% at tt, so any booster must settle within a few tens of nanoseconds after each trip.
+
+**I_C cascode out of saturation at the top of the ramp.** At ff, 85 C, 1.62 V the I_C cascode (L 0.35 um, 3 uA/um) had V_SD 0.26 V against a V_DSAT of 0.28 V with VC at 0.85 V, and VC reaches 0.98 V at the upper trip; I_C moved 0.54% from 1.62 to 1.98 V there. Cascodes of L 1 um, W 10 um in weak inversion hold it within 0.15 to 0.19% at VC 0.98 V (DC sweeps of the currents fixture).
+
+**The default time step read the frequency wrong by up to 1.5%.** With ngspice's truncation-error factor trtol at its default 7, the trim deck at ff, 27 C, code 2 read 7.9542 MHz at a 0.1 ns step, 7.9232 at 0.3 ns and 8.0727 at 1 ns, against 7.9564 at 0.05 ns. With trtol 1 the 0.3, 0.5 and 1 ns steps read 7.9569, 7.9567 and 7.9597 MHz. The whole-circuit benches run at trtol 1 with a 0.5 ns step, which takes 35 s where the 0.1 ns step took 85 s, and count periods after 1 us, when the regulated rail is back from its 19 mV sag at the start.
