@@ -317,3 +317,71 @@ the specification, the plan and a description of the changes, working by hand ca
      - The rail's drift enters the comparator delay term of the drift.
      - reg bench (``phase_margin_deg``, ``line_mv``)
      - Phase margin 73 to 78 degrees, line shift 0.55 to 0.66 mV (hand runs, working tree after 6e8e273).
+
+Review of the ramp's cascode change and its booster
+---------------------------------------------------
+
+The I_R cascode was widened, the other ramp cascodes lengthened, and a booster (regulated cascode) was built
+on the I_R cascode before it was reviewed. One reviewer who had no part in it, given the specification, the
+plan and a description of the change, worked by hand calculation. The booster was dropped afterwards (see
+``doc/failures.md``); the widened and lengthened cascodes stayed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 24 17 20
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - figure and status
+   * - C1
+     - The booster's output-side input device has a margin over V_DSAT of about the NMOS threshold less the
+       cascode's V_SG, which no sizing of the pair changes: about 10 mV at ss, -40 C, 1.62 V, less at the
+       fast-NMOS, slow-PMOS skew, cold.
+     - high
+     - The booster was dropped. A low-threshold follower that gave the device 0.8 V did not mend ss
+       (1.23%), so the headroom was not the whole cause.
+     - trim bench (``supply_shift_pct``)
+     - Confirmed by the runs: 1.48 to 1.68% at ss with the booster. Skew corners are not run.
+   * - C2
+     - Only tt and ff at 85 C were shown for the supply row.
+     - high
+     - The trim bench was run at all three corners for each version.
+     - trim bench
+     - Done; the version kept misses at tt (0.56%, hand run of 0fdb741), listed in ``signoff/pending``.
+   * - C3
+     - A booster offset that moves with VDD would move I_R through the array's output conductance near
+       saturation (up to about 0.15%); its random offset adds to I_R/I_C.
+     - medium
+     - Not measured, since the booster was dropped.
+     - none
+     - Open only for a future booster.
+   * - C4
+     - The booster's loop had no stability row, and an NMOS gate capacitor at 0.65 V may be depleted at ss,
+       -40 C.
+     - medium
+     - Not built, since the booster was dropped.
+     - none
+     - Open only for a future booster.
+   * - C5
+     - W 8.4 um roughly doubles the I_R cascode's drain and gate-drain capacitance on CIN.
+     - medium
+     - Kept: the ramp's capacitance on CIN at 1 MHz measured 11.1 fF with W 8.4 um against 11.3 fF with
+       W 4.2 um, since most of it is the array's drain seen through the cascode.
+     - ``sizing.currents`` (CIN load)
+     - Over budget either way, listed (``cin_capacitance``); to be read again from the extraction.
+   * - C6
+     - No row combines mismatch with supply, and the skew corners are not run.
+     - medium
+     - Not built in this issue.
+     - none
+     - Open.
+   * - C7
+     - Start-up latch, the booster's current and the L 1 um cascodes.
+     - low
+     - None needed: no latch found; the booster's 0.6 uA would count against the ramp's 22 uA; the long
+       cascodes add about 230 fF to the cascode gate line.
+     - start-up row
+     - The kept version's start-up is in the README's sign-off figures.

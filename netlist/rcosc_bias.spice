@@ -91,115 +91,115 @@ xcd8 dc vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.8
 xccd vc vnc dc vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode
 
 * ptat sink of the ramp's ptat diode, 32 ptat and 0 ctat units
-xirpp1 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp2 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp3 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp4 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp5 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp6 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp7 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp8 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp9 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp10 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp11 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp12 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp13 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp14 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp15 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp16 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp17 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp18 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp19 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp20 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp21 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp22 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp23 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp24 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp25 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp26 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp27 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp28 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp29 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp30 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp31 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xirpp32 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xirpp1 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp2 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp3 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp4 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp5 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp6 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp7 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp8 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp9 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp10 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp11 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp12 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp13 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp14 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp15 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp16 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp17 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp18 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp19 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp20 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp21 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp22 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp23 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp24 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp25 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp26 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp27 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp28 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp29 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp30 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp31 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xirpp32 irpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
 xirpk1 irp vnc irpd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 8 units each
 xirpk2 irp vnc irpd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 8 units each
 xirpk3 irp vnc irpd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 8 units each
 xirpk4 irp vnc irpd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 8 units each
 
 * ctat sink of the ramp's ctat diode, 0 ptat and 32 ctat units
-xirqc1 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc2 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc3 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc4 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc5 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc6 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc7 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc8 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc9 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc10 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc11 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc12 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc13 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc14 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc15 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc16 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc17 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc18 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc19 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc20 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc21 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc22 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc23 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc24 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc25 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc26 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc27 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc28 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc29 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc30 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc31 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xirqc32 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xirqc1 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc2 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc3 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc4 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc5 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc6 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc7 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc8 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc9 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc10 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc11 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc12 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc13 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc14 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc15 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc16 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc17 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc18 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc19 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc20 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc21 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc22 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc23 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc24 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc25 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc26 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc27 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc28 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc29 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc30 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc31 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xirqc32 irqd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
 xirqk1 irq vnc irqd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 8 units each
 xirqk2 irq vnc irqd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 8 units each
 xirqk3 irq vnc irqd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 8 units each
 xirqk4 irq vnc irqd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 8 units each
 
 * comparator bias, 5 ptat and 11 ctat units
-xicmpp1 icmpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xicmpp2 icmpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xicmpp3 icmpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xicmpp4 icmpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xicmpp5 icmpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xicmpc1 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xicmpc2 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xicmpc3 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xicmpc4 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xicmpc5 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xicmpc6 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xicmpc7 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xicmpc8 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xicmpc9 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xicmpc10 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
-xicmpc11 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit
+xicmpp1 icmpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xicmpp2 icmpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xicmpp3 icmpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xicmpp4 icmpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xicmpp5 icmpd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xicmpc1 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xicmpc2 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xicmpc3 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xicmpc4 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xicmpc5 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xicmpc6 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xicmpc7 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xicmpc8 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xicmpc9 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xicmpc10 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
+xicmpc11 icmpd vc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ctat unit, the ctat diode's unit copied one to one
 xicmpk1 icmp vnc icmpd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 8 units each
 xicmpk2 icmp vnc icmpd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 8 units each
 
 * regulator bias, 13 ptat and 0 ctat units
-xiregp1 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xiregp2 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xiregp3 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xiregp4 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xiregp5 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xiregp6 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xiregp7 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xiregp8 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xiregp9 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xiregp10 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xiregp11 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xiregp12 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
-xiregp13 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit
+xiregp1 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xiregp2 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xiregp3 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xiregp4 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xiregp5 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xiregp6 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xiregp7 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xiregp8 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xiregp9 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xiregp10 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xiregp11 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xiregp12 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
+xiregp13 iregd vn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ ptat unit, the reference's nmos unit copied one to one, so each output is a count of units
 xiregk1 ireg vnc iregd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 6.5 units each
 xiregk2 ireg vnc iregd vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=4 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ nmos cascode, 6.5 units each
 

@@ -251,9 +251,9 @@ def netlist(sizes):
         ptat, count = PTAT_UNITS[port], OUTPUT_UNITS[port]
         lines += ["", f"* {titles[port]}, {ptat} ptat and {count - ptat} ctat units"]
         for index in range(1, ptat + 1):
-            lines.append(fet(f"{name}p{index}", f"{name}d", "vn", "vss", "vss", *unit, "ptat unit"))
+            lines.append(fet(f"{name}p{index}", f"{name}d", "vn", "vss", "vss", *unit, "ptat unit, the reference's nmos unit copied one to one, so each output is a count of units"))
         for index in range(1, count - ptat + 1):
-            lines.append(fet(f"{name}c{index}", f"{name}d", "vc", "vss", "vss", *unit, "ctat unit"))
+            lines.append(fet(f"{name}c{index}", f"{name}d", "vc", "vss", "vss", *unit, "ctat unit, the ctat diode's unit copied one to one"))
         cascodes = math.ceil(count / CASCODE_SHARE)
         for index in range(1, cascodes + 1):
             lines.append(fet(f"{name}k{index}", name, "vnc", f"{name}d", "vss", *ncascode,

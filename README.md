@@ -3,9 +3,10 @@
 thistle-clock is an 8 MHz on-die RC frequency reference for SKY130. It replaces the crystal that clocks a
 sensor front end and its timestamp counter. The oscillator is trimmed once at 27 C through five static pins and
 must then hold its frequency within 1% from -40 to 85 C on a 1.62 to 1.98 V supply. It is transistor-level
-analog IP, written as hand-made ngspice subcircuits on the kit's devices. This revision is the first whole
-circuit on transistors. It works at every corner, but the drift, supply and mismatch figures are not met yet
-(see the results below and `signoff/pending`).
+analog IP, written as hand-made ngspice subcircuits on the kit's devices. This is revision 2 of the circuit,
+on the schematic: the comparator, the blank cell and the switch logic run from a regulated rail, the currents
+come from one matched, cascoded array, and the comparator has a transimpedance input. It works at every corner,
+but the drift, supply and mismatch rows are not met yet (see the results below and `signoff/pending`).
 
 The circuit is a current-controlled relaxation oscillator. A capacitor is charged and discharged by equal
 currents, and its voltage drives a source-degenerated NMOS transconductor whose drain current is compared with
@@ -15,7 +16,7 @@ blank cell holds each decision for a few nanoseconds, so the charge that the wel
 transconductor cannot undo it.
 
 ```
-                    IRC, IRR, ICMP, VTG
+                    IRP, IRQ, ICMP, VTG
    +------------+ --------------------------------------------------+
    | rcosc_bias |                                                   |
    +------------+         VC               CIN                      v
@@ -28,6 +29,9 @@ transconductor cannot undo it.
                          +--------------------+----------------------------------+
                                               TRIM[4:0]
 ```
+
+`rcosc_reg` makes the rail VDDR from the reference's IREG current; the comparator, the blank cell and the
+transconductor's switch logic run from it, and the buffer shifts PH and PHB back up to VDD.
 
 ## Results
 
@@ -88,7 +92,7 @@ block, made with ngspice into `build/`. `make trim-tt` and `make startup-tt` run
 
 | path | contents |
 |---|---|
-| `netlist/` | the six leaf blocks and the top `rcosc` |
+| `netlist/` | the seven leaf blocks and the top `rcosc` |
 | `benches/` | ngspice testbenches run by `signoff`; `benches/blocks/` holds the block benches |
 | `sizing/` | the sizing scripts, the kit tables they are built on, and a hand runner for decks |
 | `thistle/` | waveform measures and the trim search, used by the benches |

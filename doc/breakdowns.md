@@ -6,19 +6,19 @@ The supply shift and the mismatch spread of the whole circuit are broken down by
 
 Period shift in percent when one group moves from 1.62 to 1.98 V. The first circuit was run on commit 56f6420, the revision on the commit named in each column.
 
-| group | first circuit, tt 27 C | first circuit, ss -40 C | first circuit, ff 85 C | revision, tt 27 C (f8032c3) |
-|---|---|---|---|---|
-| rcosc_bias | -0.007 | +0.020 | +0.273 | +0.028 |
-| rcosc_reg | | | | +0.015 |
-| rcosc_gm (switch logic) | -0.015 | -0.015 | -0.019 | on VDDR |
-| rcosc_ramp | +0.351 | +0.074 | -11.039 | +0.265 |
-| rcosc_comp | +1.940 | +3.368 | +13.549 | on VDDR |
-| rcosc_blank | +0.808 | +1.195 | +0.548 | on VDDR |
-| rcosc_buf | -0.003 | +0.002 | -0.017 | -0.004 |
-| pins | -0.012 | +0.008 | -0.044 | +0.013 |
-| all | +3.065 | +4.715 | +2.512 | +0.284 |
+| group | first circuit, tt 27 C | first circuit, ss -40 C | first circuit, ff 85 C | revision, tt 27 C (f8032c3) | revision, ff 85 C (8603cf8) |
+|---|---|---|---|---|---|
+| rcosc_bias | -0.007 | +0.020 | +0.273 | +0.028 | +0.235 |
+| rcosc_reg | | | | +0.015 | -0.008 |
+| rcosc_gm (switch logic) | -0.015 | -0.015 | -0.019 | on VDDR | on VDDR |
+| rcosc_ramp | +0.351 | +0.074 | -11.039 | +0.265 | +0.436 |
+| rcosc_comp | +1.940 | +3.368 | +13.549 | on VDDR | on VDDR |
+| rcosc_blank | +0.808 | +1.195 | +0.548 | on VDDR | on VDDR |
+| rcosc_buf | -0.003 | +0.002 | -0.017 | -0.004 | +0.004 |
+| pins | -0.012 | +0.008 | -0.044 | +0.013 | -0.038 |
+| all | +3.065 | +4.715 | +2.512 | +0.284 | +0.599 |
 
-In the first circuit the decision path (comparator and blank cell) carried nearly all of the shift. At ff, 85 C the single-block moves are not valid for the ramp and the comparator, because a comparator held at 1.8 V lifts CIN above what the I_R source on 1.62 V can reach; only the `all` row is meaningful there. In the revision the decision path sits on the regulated rail and the remaining shift is the ramp's, whose current sources move 0.22 to 0.42% each with their nodes held (`python3 -m sizing.currents`, commit d91a1ce) but in the same direction, so most of it cancels in I_R^w / I_C. The revision's column was taken with the comparator of its first pass; the other corners of the revision were not split.
+In the first circuit the decision path (comparator and blank cell) carried nearly all of the shift. At ff, 85 C the single-block moves are not valid for the ramp and the comparator, because a comparator held at 1.8 V lifts CIN above what the I_R source on 1.62 V can reach; only the `all` row is meaningful there. In the revision the decision path sits on the regulated rail and the remaining shift is the ramp's, whose current sources move 0.22 to 0.42% each with their nodes held (`python3 -m sizing.currents`, commit d91a1ce) but in the same direction, so most of it cancels in I_R^w / I_C. The revision's tt column was taken with the comparator of its first pass, the ff column on the netlists of 8603cf8; the revision was not split at ss. At ff the ramp's 0.44% is mostly the comparator's delay: with only the ramp's supply moved, in the delay fixture at 85 C and code 2, the comparator's part of the delay fell 0.49 ns while the currents held at their nodes moved together within 0.03% of each other (hand runs on the netlists of 8603cf8, see `doc/failures.md`). The splits were not repeated on 0fdb741.
 
 ## Mismatch split
 
@@ -44,7 +44,7 @@ For the revision the blocks were split on their own benches instead: the DC spre
 Each block's shortest bench was run once at the crossings of the ranges that no sign-off corner reaches (`make crossings`, `python3 -m sizing.crossings`, on the netlists of commit ff68c22). Every bench ran and printed its figures; the comparator's in-loop bench and the whole oscillator ran clean at all four.
 
 | crossing | bias loop gain, start (us) | rail (V), phase margin (deg), line (mV) | I_R, I_C, I_D (uA) | code 16 (MHz), duty (%), current (uA) |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | ss devices, high R and C, -40 C, 1.98 V | 0.276, 0 | 1.482, 76.7, 0.66 | 11.62, 2.27, 2.26 | 6.17, 49.5, 40.2 |
 | ff devices, low R and C, 85 C, 1.62 V | 0.291, 1.2 | 1.384, 73.9, 0.63 | 14.25, 2.91, 2.90 | 8.45, 49.6, 51.9 |
 | ss devices, low R and C, -40 C, 1.62 V | 0.288, 0.97 | 1.513, 77.1, 0.66 | 16.08, 3.14, 3.12 | 9.78, 49.4, 55.1 |
