@@ -42,12 +42,29 @@ ishunt 0 xdut.cin dc 0 ac 0
 set num_threads=1
 save xdut.cin xdut.xcomp.fb xdut.xcomp.x xdut.ph xdut.vddr
 
-* upper trip: the first fall of ph as vc rises from the charging state
-dc vhold 0.3 1.4 1m
-let half = 0.5 * v(xdut.vddr)[0]
-meas dc vrh when v(xdut.ph)=half fall=1
+* upper trip by bisection on the state that the operating point lands in: below the trip the nodesets give
+* the charging state (ph high), above it only the discharging state solves; a dc sweep is not used, because
+* under the sign-off's ngspice settings each of its points needs gmin stepping
+* the charging state holds ph at the rail, 1.34 V or more at every corner
+let half = 1.1
+let lo = 0.3
+let hi = 1.4
+let step = 0
+while step < 12
+  let mid = (lo + hi) / 2
+  alter vhold dc = mid
+  op
+  if v(xdut.ph) > half
+    let lo = mid
+  else
+    let hi = mid
+  end
+  let step = step + 1
+end
+let vrh = hi
+print vrh
 set vrh = $&vrh
-let hold = $vrh - 3m
+let hold = lo - 3m
 set hold = $&hold
 alter vhold dc = $hold
 
