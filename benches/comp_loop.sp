@@ -74,6 +74,9 @@ let ph_op = v(xdut.ph)
 let x_minus_cin_mv = 1e3 * (v(xdut.xcomp.x) - v(xdut.cin))
 let cin_op = v(xdut.cin)
 print ph_op x_minus_cin_mv cin_op
+* kept as a variable: the op plot's vectors are out of reach once the ac runs
+let state_low = ph_op lt half
+set state_low = "$&state_low"
 
 alter @iseries[acmag] = 1
 ac dec 20 1k 10g
@@ -113,7 +116,7 @@ end
 let dc_gain_db = 20 * log10(mag[0])
 echo "vc held at $hold V (trip $vrh V): r_break $&rbreak ohm, loop gain at 1 kHz $&dc_gain_db dB, unity $&unity Hz, margin $&margin deg"
 * a loop without gain, or an operating point in the wrong state, has no margin to give
-if unity < 0 | mag[0] < 3 | ph_op < half
+if unity < 0 | mag[0] < 3 | $state_low > 0
   let margin = -1
 end
 let phase_margin_deg = margin

@@ -83,3 +83,5 @@ Each failure met while the design was built, with its cause and its fix. Figures
 **I_C cascode out of saturation at the top of the ramp.** At ff, 85 C, 1.62 V the I_C cascode (L 0.35 um, 3 uA/um) had V_SD 0.26 V against a V_DSAT of 0.28 V with VC at 0.85 V, and VC reaches 0.98 V at the upper trip; I_C moved 0.54% from 1.62 to 1.98 V there. Cascodes of L 1 um, W 10 um in weak inversion hold it within 0.15 to 0.19% at VC 0.98 V (DC sweeps of the currents fixture).
 
 **The default time step read the frequency wrong by up to 1.5%.** With ngspice's truncation-error factor trtol at its default 7, the trim deck at ff, 27 C, code 2 read 7.9542 MHz at a 0.1 ns step, 7.9232 at 0.3 ns and 8.0727 at 1 ns, against 7.9564 at 0.05 ns. With trtol 1 the 0.3, 0.5 and 1 ns steps read 7.9569, 7.9567 and 7.9597 MHz. The whole-circuit benches run at trtol 1 with a 0.5 ns step, which takes 35 s where the 0.1 ns step took 85 s, and count periods after 1 us, when the regulated rail is back from its 19 mV sag at the start.
+
+**A dc sweep that took most of an hour under the sign-off.** The comparator loop bench first found the upper trip with a 1 mV dc sweep of the held VC. By hand it ran in 25 s; under the sign-off, whose ngspice start-up file sets HSPICE compatibility (`ngbehavior=hsa`), every point of the sweep needed gmin stepping and the three corners were still running after 29 minutes. The trip is now found by bisection on the state the operating point lands in (twelve operating points, about 1 min under the same settings). Hand runs that do not load that file can differ from the sign-off's figures (the ff reach row read 3.02% by hand and 2.85% in the CI sign-off of 8603cf8).
