@@ -299,8 +299,9 @@ the specification, the plan and a description of the changes, working by hand ca
      - A stability bench: a 3 kOhm break resistor between the feedback resistor and CIN, double injection
        across it, VC held 3 mV below the upper trip in the charging state, the whole oscillator as the load.
      - ``benches/comp_loop.sp``; project row ``comp_loop_stability`` (at least 45 degrees)
-     - The hand estimate did not hold: 153.9 degrees at tt, 143.5 at ss_cold and 178.4 at ff_hot, unity
-       gain 33 to 44 MHz, 42 to 44 dB at 1 kHz (hand runs of the bench on 0fdb741). The feedback resistor's
+     - The hand estimate did not hold: 150.4 degrees at tt, 142.7 at ss_cold and 176.2 at ff_hot, unity
+       gain 33 to 45 MHz, 42 to 44 dB at 1 kHz (hand runs of the bench of c53b5da and 6237f74 under the sign-off's ngspice
+       settings). The feedback resistor's
        distributed capacitance gives the loop a phase lead above 1 MHz. The sign-off figures are in the README.
    * - B4
      - The CLK output devices overlapped on both edges (pull-up from one latch node, pull-down from the
