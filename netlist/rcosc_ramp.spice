@@ -159,7 +159,7 @@ XPD1B VDD VDD PD1S1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=10.75 ad=0.9222 as=
 * pmos cascodes on one gate, the ptat diode's drain less its current times the gate resistor
 * the i_r cascode keeps the array's drain off cin; cin's swing after each trip reaches the array's
 * drain divided by the cascode's gain, so its width is a trade of that against its own drain on cin
-XPKR CIN IRP XR VDD sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 ad=1.218 as=2.436 pd=8.98 ps=17.38 $ i_r cascode, w 8.4 cut the supply shift at ff, 85 C from 0.61 to 0.38% (code 2)
+XPKR CIN IRP XR VDD sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 ad=1.218 as=2.436 pd=8.98 ps=17.38 $ i_r cascode, w 8.4 cut the supply shift at ff, 85 C, code 2 from 0.61 to 0.41% (delay fixture)
 XPKC PC IRP XC VDD sky130_fd_pr__pfet_01v8_lvt w=10.08 l=1 ad=2.923 as=2.923 pd=20.74 ps=20.74 $ i_c cascode, weak inversion and l 1 for gain at the top of the ramp
 XPKF NR IRP XF VDD sky130_fd_pr__pfet_01v8_lvt w=10.08 l=1 ad=2.923 as=2.923 pd=20.74 ps=20.74 $ i_d feed cascode, as the i_c one
 XPKP GP IRP XP VDD sky130_fd_pr__pfet_01v8_lvt w=10.08 l=1 ad=2.923 as=2.923 pd=20.74 ps=20.74 $ ptat diode cascode, as the i_c one

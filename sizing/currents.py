@@ -272,7 +272,7 @@ def netlist(sizes):
               "* the i_r cascode keeps the array's drain off cin; cin's swing after each trip reaches the array's",
               "* drain divided by the cascode's gain, so its width is a trade of that against its own drain on cin"]
     lines.append(fet("PKR", "CIN", "IRP", "XR", "VDD", PMOS, CASCODE_LENGTH, R_CASCODE_WIDTH,
-                     "i_r cascode, w 8.4 cut the supply shift at ff, 85 C from 0.61 to 0.38% (code 2)", fingers=2))
+                     "i_r cascode, w 8.4 cut the supply shift at ff, 85 C, code 2 from 0.61 to 0.41% (delay fixture)", fingers=2))
     lines.append(fet("PKC", "PC", "IRP", "XC", "VDD", PMOS, clength, cwidth,
                      "i_c cascode, weak inversion and l 1 for gain at the top of the ramp"))
     lines.append(fet("PKF", "NR", "IRP", "XF", "VDD", PMOS, clength, cwidth, "i_d feed cascode, as the i_c one"))

@@ -60,7 +60,12 @@ def periods(time, value, level, skip=2):
     return np.diff(rises)[skip:], rises[skip:]
 
 
-def settled_skip(time, value, level, start, skip=2):
+# the regulated rail sags about 19 mV when the oscillation starts from the operating point and is back
+# within 0.1 mV after 1 us (8 us record at ff, -40 C, code 2); the whole-circuit benches count periods after it
+SETTLE = 1.0e-6
+
+
+def settled_skip(time, value, level, start=SETTLE, skip=2):
     """Periods to skip so that the first one kept starts at or after `start`, and never fewer than `skip`."""
     rises = crossings(time, value, level, "rise")
     return max(skip, int(np.count_nonzero(rises < start)))

@@ -9,9 +9,6 @@ from pathlib import Path
 from thistle import measure
 
 SKIP = 3
-# the regulated rail sags about 19 mV when the oscillation starts from the operating point and is back
-# within 0.1 mV after 1 us (8 us record at ff, -40 C, code 2); periods before then are not counted
-SETTLE = 1.0e-6
 
 
 def _folder():
@@ -28,7 +25,7 @@ def _level():
 def osc(folder):
     wave = measure.read_wrdata(folder / "osc.dat", ["clk", "isup"])
     level = _level()
-    skip = measure.settled_skip(wave["time"], wave["clk"], level, SETTLE, SKIP)
+    skip = measure.settled_skip(wave["time"], wave["clk"], level, skip=SKIP)
     freq = measure.frequency(wave["time"], wave["clk"], level, skip)
     duty = measure.duty_cycle(wave["time"], wave["clk"], level, skip)
     current = measure.mean_over_periods(wave["time"], -wave["isup"], wave["clk"], level, skip)
@@ -38,7 +35,7 @@ def osc(folder):
 def mismatch(folder):
     wave = measure.read_wrdata(folder / "mismatch.dat", ["clk"])
     level = _level()
-    skip = measure.settled_skip(wave["time"], wave["clk"], level, SETTLE, SKIP)
+    skip = measure.settled_skip(wave["time"], wave["clk"], level, skip=SKIP)
     return {"freq_mhz": measure.frequency(wave["time"], wave["clk"], level, skip) / 1e6}
 
 

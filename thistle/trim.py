@@ -22,7 +22,6 @@ CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "s
 TARGET_MHZ = 8.0
 STOP = 2.5e-6
 SKIP = 3
-SETTLE = 1.0e-6                    # periods before 1 us are not counted (the rail's sag at the start)
 # ngspice's truncation-error factor trtol at 1 instead of its default 7, with a 0.5 ns step: within 0.01% of a
 # 0.05 ns run at ff, 27 C, code 2, where the default factor with a 0.1 ns step reads 0.03% low
 STEP = "0.5n"
@@ -74,7 +73,7 @@ def simulate(job):
     if not used or any(abs(float(value) - temp) > 1e-6 for value in used):
         raise BenchError(f"{folder}: the run did not use {temp} C (log says {used})")
     wave = measure.read_wrdata(folder / "clk.dat", ["clk"])
-    skip = measure.settled_skip(wave["time"], wave["clk"], vdd / 2, SETTLE, SKIP)
+    skip = measure.settled_skip(wave["time"], wave["clk"], vdd / 2, skip=SKIP)
     return measure.frequency(wave["time"], wave["clk"], vdd / 2, skip) / 1e6
 
 
