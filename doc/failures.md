@@ -85,3 +85,5 @@ Each failure met while the design was built, with its cause and its fix. Figures
 **The default time step read the frequency wrong by up to 1.5%.** With ngspice's truncation-error factor trtol at its default 7, the trim deck at ff, 27 C, code 2 read 7.9542 MHz at a 0.1 ns step, 7.9232 at 0.3 ns and 8.0727 at 1 ns, against 7.9564 at 0.05 ns. With trtol 1 the 0.3, 0.5 and 1 ns steps read 7.9569, 7.9567 and 7.9597 MHz. The whole-circuit benches run at trtol 1 with a 0.5 ns step, which takes 35 s where the 0.1 ns step took 85 s, and count periods after 1 us, when the regulated rail is back from its 19 mV sag at the start.
 
 **A dc sweep that took most of an hour under the sign-off.** The comparator loop bench first found the upper trip with a 1 mV dc sweep of the held VC. By hand it ran in 25 s; under the sign-off, whose ngspice start-up file sets HSPICE compatibility (`ngbehavior=hsa`), every point of the sweep needed gmin stepping and the three corners were still running after 29 minutes. The trip is now found by bisection on the state the operating point lands in (twelve operating points, about 1 min under the same settings). Hand runs that do not load that file can differ from the sign-off's figures (the ff reach row read 3.02% by hand and 2.85% in the CI sign-off of 8603cf8).
+
+**A check read a vector out of its plot.** The comparator loop bench compared the operating point's PH level after its ac runs, when the op plot's vectors are no longer current; ngspice warned, and the sign-off counted the bench as giving no value (CI run of c53b5da). The state is now kept in a variable before the ac runs.
