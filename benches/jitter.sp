@@ -61,6 +61,9 @@ xcint ctop 0 sky130_fd_pr__cap_mim_m3_1 w=36.5 l=36.5
 .control
 set num_threads=1
 
+* each trip by bisection on the sign of x - cin over 0.4 to 1.4 V, to 0.06 mV; a dc sweep is not used,
+* because under the sign-off's ngspice settings each of its points needs gmin stepping
+
 ac lin 1 1meg 1meg
 let c_int = mag(i(vcap))/(2*pi*1e6)
 set c_int = $&c_int
@@ -74,9 +77,28 @@ set vdd_run = $&vdd_run
 
 * high trip: charge half, well on vss
 alter vphase dc = 1.4
-dc vhold 0.4 1.4 2m
-let balance = v(xcomp.x) - v(cin)
-meas dc vtrip when balance=0 cross=1
+set lo = 0.4
+set hi = 1.4
+alter vhold dc = $lo
+op
+let above_lo = v(xcomp.x) gt v(cin)
+set above_lo = $&above_lo
+set step = 0
+while $step lt 14
+  let mid = ($lo + $hi) / 2
+  set mid = $&mid
+  alter vhold dc = $mid
+  op
+  let above = v(xcomp.x) gt v(cin)
+  if above eq $above_lo
+    set lo = $mid
+  else
+    set hi = $mid
+  end
+  let step = $step + 1
+  set step = $&step
+end
+let vtrip = ($lo + $hi) / 2
 set vtrip = $&vtrip
 alter vhold dc = $vtrip
 op
@@ -103,9 +125,28 @@ set sigma_i_h = $&sigma
 
 * low trip: discharge half, well on v_s
 alter vphase dc = 0
-dc vhold 0.4 1.4 2m
-let balance = v(xcomp.x) - v(cin)
-meas dc vtrip when balance=0 cross=1
+set lo = 0.4
+set hi = 1.4
+alter vhold dc = $lo
+op
+let above_lo = v(xcomp.x) gt v(cin)
+set above_lo = $&above_lo
+set step = 0
+while $step lt 14
+  let mid = ($lo + $hi) / 2
+  set mid = $&mid
+  alter vhold dc = $mid
+  op
+  let above = v(xcomp.x) gt v(cin)
+  if above eq $above_lo
+    set lo = $mid
+  else
+    set hi = $mid
+  end
+  let step = $step + 1
+  set step = $&step
+end
+let vtrip = ($lo + $hi) / 2
 set vtrip = $&vtrip
 alter vhold dc = $vtrip
 op

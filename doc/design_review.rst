@@ -254,8 +254,9 @@ commit 6e8e273 on a clean clone; the others are hand runs of the named script on
    * - V5
      - The CI time was not redone for the revision.
      - medium
-     - The trim search starts from codes 0, 16 and 31 and the predicted code; the start-up record is 22 us;
-       the breakdowns are make targets.
+     - The trim search starts from codes 0, 16 and 31 and the predicted code; the start-up bench runs the
+       ramped copy (22 us) and the preset copy (3 us) as two runs side by side; the jitter bench finds its
+       trips by bisection; the breakdowns are make targets.
      - the whole ``.ci/run``
      - See the note with the README's results.
 

@@ -1,6 +1,6 @@
 """Figures of the whole-circuit benches from the waveforms that their decks write.
 
-    python3 -m thistle.post osc|startup|mismatch   (reads $SIGNOFF_DIR)
+    python3 -m thistle.post osc|mismatch   (reads $SIGNOFF_DIR)
 """
 import os
 import sys
@@ -39,17 +39,7 @@ def mismatch(folder):
     return {"freq_mhz": measure.frequency(wave["time"], wave["clk"], level, skip) / 1e6}
 
 
-def startup(folder):
-    ramp = measure.read_wrdata(folder / "startup.dat", ["clk"])
-    preset = measure.read_wrdata(folder / "preset.dat", ["clk"])
-    level = _level()
-    settle, settled = measure.settle_time(ramp["time"], ramp["clk"], level)
-    spans, _ = measure.periods(preset["time"], preset["clk"], level, SKIP)
-    reference = float(spans[-5:].mean())
-    return {"settle_us": settle * 1e6, "state_error_pct": 100.0 * (settled / reference - 1.0)}
-
-
-BENCHES = {"osc": osc, "mismatch": mismatch, "startup": startup}
+BENCHES = {"osc": osc, "mismatch": mismatch}
 
 
 def main(argv=None):

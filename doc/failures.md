@@ -87,3 +87,5 @@ Each failure met while the design was built, with its cause and its fix. Figures
 **A dc sweep that took most of an hour under the sign-off.** The comparator loop bench first found the upper trip with a 1 mV dc sweep of the held VC. By hand it ran in 25 s; under the sign-off, whose ngspice start-up file sets HSPICE compatibility (`ngbehavior=hsa`), every point of the sweep needed gmin stepping and the three corners were still running after 29 minutes. The trip is now found by bisection on the state the operating point lands in (twelve operating points, about 1 min under the same settings). Hand runs that do not load that file can differ from the sign-off's figures (the ff reach row read 3.02% by hand and 2.85% in the CI sign-off of 8603cf8).
 
 **A check read a vector out of its plot.** The comparator loop bench compared the operating point's PH level after its ac runs, when the op plot's vectors are no longer current; ngspice warned, and the sign-off counted the bench as giving no value (CI run of c53b5da). The state is now kept in a variable before the ac runs.
+
+**Sign-off over 30 minutes.** The CI run of c53b5da took 33 minutes. Its start-up bench held the ramped and the preset copies in one 22 us transient (22 to 28 minutes a corner while the other benches ran), and the jitter bench found both trips with 2 mV dc sweeps, which under the sign-off's settings need gmin stepping at every point (21 minutes). The start-up bench is now a command bench that runs the ramped copy for 22 us and the preset copy for 3 us side by side (3.4 minutes at ss_cold alone under `signoff sim`: 12.79 us and 0.003%), and the jitter bench bisects each trip to 0.06 mV (44 s at tt). The trips moved by under 0.02 mV, but the noise at the lower trip, which is read at the trip itself, went from 15.2 to 13.0 nA, so the stretch jitter figure went from 1126 to 1073 ps.
