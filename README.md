@@ -36,13 +36,11 @@ transconductor's switch logic run from it, and the buffer shifts PH and PHB back
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet, and no model exists), from the CI run
-(`.ci/run` on a clean clone with an empty HOME) of commit c53b5da, 2026-12-23, whose `signoff run
-signoff/rcosc.toml` took 33 minutes on 8 cores and ended SIGNOFF FAIL. The one failure off the pending list was
-the comparator loop bench, which printed its figure but also an ngspice warning (a vector read out of its plot);
-the bench was mended in the next commit and checked by hand under the sign-off's ngspice settings (150.4 degrees
-at tt), but the whole CI was not run again on it. Corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C,
-1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V, 85 C); the drift, supply and trim rows run at each process
-corner from 27 C and 1.8 V. The table gives the worst corner's figure, as the sign-off prints it.
+(`.ci/run` on a clean clone with an empty HOME) of commit 64854fa, 2026-12-24, whose `signoff run
+signoff/rcosc.toml` took 18 minutes on 8 cores and ended SIGNOFF OPEN: every failure was on the pending list.
+Corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and ff_hot (ff, low R and C, 1.98 V,
+85 C); the drift, supply and trim rows run at each process corner from 27 C and 1.8 V. The table gives the
+worst corner's figure, as the sign-off prints it.
 
 | row | limit | worst figure | status |
 |---|---|---|---|
@@ -51,8 +49,8 @@ corner from 27 C and 1.8 V. The table gives the worst corner's figure, as the si
 | trim error at the chosen code | within +-2% | 0.84% | met |
 | trim reach, 3 sigma of 1% each way | at least 3% | 3.60% fast, 3.42% slow | met |
 | mismatch, sigma/mean of 30 samples | at most 1.5% | 1.63% at ss_cold | unmet, pending |
-| start-up settle time | at most 20 us | 12.97 us | met |
-| settled period against a preset start | within +-0.2% | 0.038% | met |
+| start-up settle time | at most 20 us | 12.79 us | met |
+| settled period against a preset start | within +-0.2% | -0.024% | met |
 | duty cycle | 45 to 55% | 49.52% | met |
 | supply current | at most 60 uA | 44.42 uA at tt | met |
 | frequency at code 16 | 7.6 to 8.4 MHz at tt, 5.6 to 10.4 MHz | 7.628 MHz at tt, 6.106 MHz worst | met |
@@ -60,10 +58,10 @@ corner from 27 C and 1.8 V. The table gives the worst corner's figure, as the si
 | reference start from zero current | at most 5 us | 1.26 us | met |
 | regulator phase margin | at least 45 deg | 73.4 deg | met |
 | regulator line shift | at most 1 mV | 0.66 mV | met |
-| comparator loop phase margin | at least 45 deg | 150.4 deg at tt (hand run under the sign-off's settings, 142.7 at ss_cold, 176.2 at ff_hot) | bench mended after the CI run |
+| comparator loop phase margin | at least 45 deg | 142.7 deg | met |
 | model against transistors | within 1% | | no model yet, pending |
 | stretch: drift at the worst corner | within +-0.5% | -2.63% | unmet |
-| stretch: period jitter, an estimate from .noise | at most 150 ps | 1126 ps | unmet |
+| stretch: period jitter, an estimate from .noise | at most 150 ps | 1073 ps | unmet |
 
 The unmet rows and every part not built yet are listed in `signoff/pending`. The design review, with each
 finding and the run that covers it, is in `doc/design_review.rst`, and the faults met while the circuit was
