@@ -88,4 +88,4 @@ Each failure met while the design was built, with its cause and its fix. Figures
 
 **A check read a vector out of its plot.** The comparator loop bench compared the operating point's PH level after its ac runs, when the op plot's vectors are no longer current; ngspice warned, and the sign-off counted the bench as giving no value (CI run of c53b5da). The state is now kept in a variable before the ac runs.
 
-**Sign-off over 30 minutes.** The CI run of c53b5da took 33 minutes. Its start-up bench held the ramped and the preset copies in one 22 us transient (22 to 28 minutes a corner while the other benches ran), and the jitter bench found both trips with 2 mV dc sweeps, which under the sign-off's settings need gmin stepping at every point (21 minutes). The start-up bench is now a command bench that runs the ramped copy for 22 us and the preset copy for 3 us side by side (3.4 minutes at ss_cold alone under `signoff sim`: 12.79 us and 0.003%), and the jitter bench bisects each trip to 0.06 mV (44 s at tt). The trips moved by under 0.02 mV, but the noise at the lower trip, which is read at the trip itself, went from 15.2 to 13.0 nA, so the stretch jitter figure went from 1126 to 1073 ps. The CI run of 64854fa then took 18 minutes in all, with the same figures as before for every row but the stretch jitter.
+**Sign-off over 30 minutes.** The CI run of c53b5da took 33 minutes. Its start-up bench held the ramped and the preset copies in one 22 us transient (22 to 28 minutes a corner while the other benches ran), and the jitter bench found both trips with 2 mV dc sweeps, which under the sign-off's settings need gmin stepping at every point (21 minutes). The start-up bench is now a command bench that runs the ramped copy for 22 us and the preset copy for 3 us side by side (3.4 minutes at ss_cold alone under `signoff sim`: 12.79 us and 0.003%), and the jitter bench bisects each trip to 0.06 mV (44 s at tt). The trips moved by under 0.02 mV, but the noise at the lower trip, which is read at the trip itself, went from 15.2 to 13.0 nA, so the stretch jitter figure went from 1126 to 1073 ps. The CI run of 64854fa then took 18 minutes in all. Its figures were those of c53b5da for every row but the start-up rows (12.79 us and -0.024% against 12.97 us and 0.038%, as the preset copy now runs alone) and the stretch jitter.
