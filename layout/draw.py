@@ -107,15 +107,26 @@ class Device:
 
 
 def generate(devices, folder):
-    """Draw each (name, generator, parameters) once with Magic and return {name: Device}."""
+    """Draw each (name, generator, parameters) once with Magic and return {name: Device}.
+
+    A generator ending in _draw is one of the kit's box tools, such as deep_nwell_draw. Its parameters are the
+    box's w and h, and mcon, a list of (x0, y0, x1, y1) strips that get contacts and metal 1."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     script = ["proc draw {name generator params} {",
               "  cellname rename (UNNAMED) $name", "  load $name", "  box 0 0 0 0",
               "  set p [sky130::${generator}_defaults]",
               "  foreach {key value} $params { dict set p $key $value }",
-              "  sky130::${generator}_draw $p", "  gds write $name.gds", "  load (UNNAMED)", "}"]
+              "  sky130::${generator}_draw $p", "  gds write $name.gds", "  load (UNNAMED)", "}",
+              "proc region {name tool w h strips} {",
+              "  cellname rename (UNNAMED) $name", "  load $name", "  box 0 0 ${w}um ${h}um", "  sky130::$tool",
+              "  foreach {x0 y0 x1 y1} $strips { box ${x0}um ${y0}um ${x1}um ${y1}um; sky130::mcon_draw vert }",
+              "  gds write $name.gds", "  load (UNNAMED)", "}"]
     for name, generator, params in devices:
+        if generator.endswith("_draw"):
+            strips = " ".join(f"{value:g}" for box in params.get("mcon", []) for value in box)
+            script.append(f"region {name} {generator} {params['w']} {params['h']} {{{strips}}}")
+            continue
         words = " ".join(f"{key} {value}" for key, value in params.items())
         script.append(f"draw {name} {generator} {{{words}}}")
     script.append("quit -noprompt")

@@ -4,9 +4,6 @@
 
 * transconductor in its own p-well over deep n-well
 XM1 CIN VC VS PW sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/id 16 at the 12.5 uA trip
-* estimated p-well to deep n-well junction (14 um x 5 um), a fixed capacitor until extraction replaces it:
-* the kit's diode models put round-off current steps of several microamps into ngspice transients
-CJPW PW VDDR 28f
 
 * non-overlapping gates for the well and dummy switches
 * ph and phb cross near mid-supply, where both switches of a pair conduct and short vs to vss for a moment;
