@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sizing osc test unit signoff pending trim-tt startup-tt supply-split mismatch-split crossings clean
+.PHONY: all tables sizing osc test unit gds layout-plot signoff pending trim-tt startup-tt supply-split mismatch-split crossings clean
 
 all: tables
 
@@ -17,13 +17,19 @@ osc:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+gds:
+	$(PYTHON) -m layout.draw
+
+layout-plot: gds
+	$${PYTHON_EXE:-python3} -m layout.plot doc/layout.png
+
 signoff:
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: unit pending signoff
+test: unit pending gds signoff
 
 trim-tt:
 	$(PYTHON) -m thistle.trim --corner tt
