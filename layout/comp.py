@@ -1,285 +1,382 @@
-"""rcosc_comp drawn as its feedback resistor under an NMOS row and a PMOS row, wired on metal-2 tracks."""
+"""rcosc_comp drawn as five short rows of kit devices wired mostly in li, with the feedback resistor below."""
+import math
+
 import gdstk
 
-from layout.draw import MET1, MET2, MET3, NWELL, generate, label, rect, via1, via2
+from layout.draw import DIFF, LI, LICON, MCON, MET1, MET2, NWELL, POLY, TAP, generate, label, rect, via1
 
 NFET, NLVT = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"
 PFET, PLVT = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"
 RES = "sky130_fd_pr__res_high_po_0p35"
+NSDM, PSDM = (93, 44), (94, 20)
 
-# name, generator, w, l, left stripe, gate, right stripe
-NMOS = [
-    ("XN1", NFET, 0.42, 0.5, "VSS", "CIN", "X"),
-    ("XNBB", NLVT, 1, 0.5, "B", "CIN", "T"),
-    ("XNTB", NFET, 1, 1, "T", "NB", "VSS"),
-    ("XNTA", NFET, 1, 1, "VSS", "NB", "T"),
-    ("XNA", NLVT, 1, 0.5, "T", "X", "A"),
-    ("XNB", NFET, 1, 1, "NB", "NB", "VSS"),
-    ("XN4", NFET, 0.42, 1, "D1", "D1", "VSS"),
-    ("XN5", NFET, 0.42, 1, "VSS", "D1", "Z"),
-    ("XI1N", NFET, 0.42, 0.15, "ZN", "Z", "VSS"),
-    ("XI2N", NFET, 0.84, 0.15, "VSS", "ZN", "PHR"),
-]
-PMOS = [
-    ("XPB", PLVT, 1.5, 1, "VDDR", "ICMP", "ICMP"),
-    ("XPBN", PLVT, 1.5, 1, "NB", "ICMP", "VDDR"),
-    ("XPLA", PLVT, 1.5, 1, "VDDR", "ICMP", "X"),
-    ("XPLB", PLVT, 1.5, 1, "X", "ICMP", "VDDR"),
-    ("XPCB", PLVT, 0.5, 0.5, "VDDR", "A", "B"),
-    ("XPDB", PLVT, 1, 0.5, "B", "B", "VDDR"),
-    ("XPDA", PLVT, 1, 0.5, "VDDR", "A", "A"),
-    ("XPCA", PLVT, 0.5, 0.5, "A", "B", "VDDR"),
-    ("XP3", PLVT, 0.75, 0.35, "VDDR", "B", "Z"),
-    ("XP4", PLVT, 0.75, 0.35, "D1", "A", "VDDR"),
-    ("XI1P", PFET, 0.84, 0.15, "ZN", "Z", "VDDR"),
-    ("XI2P", PFET, 1.68, 0.15, "VDDR", "ZN", "PHR"),
-]
+# gate contacts on li only and no metal on the diffusion contacts, so that every short link stays in li
+BARE = dict(guard=0, viasrc=0, viadrn=0, viagate=0)
+UP, DOWN = dict(topc=1, botc=0), dict(topc=0, botc=1)
 
-# feedback resistor: twenty strips in series (xrfa and xrfb), then xrfc
-STRIPS = 20
-STRIP_LENGTH = 30
+CELLS = {
+    "comp_pfet_lvt_w1p5_l1_f4": (PLVT, dict(w=1.5, l=1, nf=4, **UP)),
+    "comp_pfet_lvt_w1_l0p5": (PLVT, dict(w=1, l=0.5, **DOWN)),
+    "comp_pfet_lvt_w0p5_l0p5_f2": (PLVT, dict(w=0.5, l=0.5, nf=2, **DOWN)),
+    "comp_pfet_lvt_w0p75_l0p35": (PLVT, dict(w=0.75, l=0.35, **DOWN)),
+    "comp_pfet_w0p84_l0p15": (PFET, dict(w=0.84, l=0.15, **UP)),
+    "comp_pfet_w1p68_l0p15": (PFET, dict(w=1.68, l=0.15, **UP)),
+    "comp_nfet_w0p42_l1_f2": (NFET, dict(w=0.42, l=1, nf=2, **DOWN)),
+    "comp_nfet_w0p42_l0p15": (NFET, dict(w=0.42, l=0.15, **DOWN)),
+    "comp_nfet_w0p84_l0p15": (NFET, dict(w=0.84, l=0.15, **DOWN)),
+    "comp_nfet_lvt_w1_l0p5_f2": (NLVT, dict(w=1, l=0.5, nf=2, **DOWN)),
+    "comp_nfet_w0p42_l0p5": (NFET, dict(w=0.42, l=0.5, **DOWN)),
+    "comp_nfet_w1_l1_f3": (NFET, dict(w=1, l=1, nf=3, **UP)),
+}
+# nine bars of 33.68 um extract as 300 um, the eight bends taking 0.39 um each
+RESISTORS = {
+    "comp_res_l33p68_x9": (RES, dict(w=0.35, l=33.68, nx=9, snake=1)),
+    "comp_res_l2p7": (RES, dict(w=0.35, l=2.7)),
+}
 
-# keeps the implants of neighbouring rings 0.38 um apart
-GAP = 0.4
-PITCH = 0.55
-MARGIN = 0.35
-TRACK = 0.2
-M3_PITCH = 0.8
-CHANNELS = [("nsd", "low"), ("nsd", "high"), ("gate", "low"), ("gate", "high"), ("psd", "low")]
-
-
-def cell_name(generator, w, l):
-    kind = generator.split("__")[1].replace("_01v8", "")
-    return f"comp_{kind}_w{w:g}_l{l:g}".replace(".", "p")
+TAP_HEIGHT = 0.17
+RAIL = 0.2         # half width of a metal-1 rail
 
 
 def shifted(box, x, y):
     return (box[0] + x, box[1] + y, box[2] + x, box[3] + y)
 
 
-def snap(value):
+def centre(box):
+    return round((box[0] + box[2]) / 2, 3)
+
+
+def turned(box, rotation):
+    x0, y0, x1, y1 = box
+    if rotation == "mirror":
+        return (-x1, y0, -x0, y1)
+    if rotation == 90:
+        return (-y1, x0, -y0, x1)
+    if rotation == 180:
+        return (-x1, -y1, -x0, -y0)
+    return box
+
+
+class Part:
+    """A kit cell placed at (x, y) and turned; li boxes split into contact stripes and gate pads."""
+
+    def __init__(self, top, device, x, y, rotation=0):
+        self.x, self.y, self.rotation = x, y, rotation
+        if top is not None and rotation == "mirror":
+            top.add(gdstk.Reference(device.cell, (x, y), rotation=math.pi, x_reflection=True))
+        elif top is not None:
+            top.add(gdstk.Reference(device.cell, (x, y), rotation=math.radians(rotation)))
+        (x0, y0), (x1, y1) = device.box
+        self.box = self.at((x0, y0, x1, y1))
+        boxes = {}
+        for polygon in device.cell.polygons:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            boxes.setdefault((polygon.layer, polygon.datatype), []).append(self.at((x0, y0, x1, y1)))
+        self.taps = boxes.get(TAP, [])
+        diffs = boxes.get(DIFF, [])
+        lis = boxes.get(LI, [])
+        if diffs:
+            self.diff = diffs[0]
+            inside = [b for b in lis if b[1] < self.diff[3] and b[3] > self.diff[1]]
+            self.stripes = sorted(inside, key=lambda b: b[0])
+            self.pads = sorted((b for b in lis if b not in inside), key=lambda b: b[0])
+        else:
+            # a resistor's heads are its li boxes that are no side of its ring
+            self.heads = [b for b in lis if b not in self.taps]
+
+    def at(self, box):
+        return shifted(turned(box, self.rotation), self.x, self.y)
+
+
+def li(top, x0, y0, x1, y1):
+    rect(top, LI, x0, y0, x1, y1)
+
+
+def m1(top, x0, y0, x1, y1):
+    rect(top, MET1, x0, y0, x1, y1)
+
+
+def contact(top, x, y):
+    """li to metal 1, with a pad big enough for metal 1's least area."""
+    rect(top, MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    m1(top, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def jumper(top, x0, y0, x1, y1):
+    """Metal 1 from one li point to another, straight or with one bend at (x1, y0)."""
+    contact(top, x0, y0)
+    contact(top, x1, y1)
+    m1(top, min(x0, x1) - 0.115, y0 - 0.115, max(x0, x1) + 0.115, y0 + 0.115)
+    m1(top, x1 - 0.115, min(y0, y1) - 0.115, x1 + 0.115, max(y0, y1) + 0.115)
+
+
+def head_contacts(top, box, end):
+    """Three mcons at one end of a resistor head, under a metal-1 pad."""
+    x = centre(box)
+    sign, edge = (-1, box[3]) if end == "top" else (1, box[1])
+    for index in range(3):
+        y = edge + sign * (0.17 + index * 0.36)
+        rect(top, MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    near, far = edge + sign * 0.055, edge + sign * 1.035
+    m1(top, x - 0.145, min(near, far), x + 0.145, max(near, far))
+
+
+def grid(value):
     return round(value / 0.005) * 0.005
 
 
-def centre(box):
-    return snap((box[0] + box[2]) / 2)
-
-
-def middle(box):
-    return snap((box[1] + box[3]) / 2)
-
-
-def pads(device):
-    """A resistor's end pads, bottom row then top row, each from left to right."""
-    return sorted((b for b in device.sd if b[3] - b[1] < 5), key=lambda b: (b[1] > 0, b[0]))
-
-
-def rings(device):
-    """A resistor's guard-ring sides on metal 1, left then right."""
-    return sorted(b for b in device.sd if b[3] - b[1] > 5)
-
-
-def channel_top(bottom, tracks):
-    return bottom + 2 * MARGIN + (max(tracks, 1) - 1) * PITCH
+def tap(top, x0, x1, y0, kind, gaps=()):
+    """A tap strip in the style of the kit's guard rings, its li cut where other li crosses, mcons for a rail."""
+    y1 = y0 + TAP_HEIGHT
+    rect(top, NSDM if kind == "n" else PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    edges = [x0] + [edge for gap in gaps for edge in gap] + [x1]
+    for a, b in zip(edges[::2], edges[1::2]):
+        rect(top, TAP, a, y0, b, y1)
+        li(top, a, y0, b, y1)
+        for pitch, layer in ((0.34, LICON), (0.36, MCON)):
+            count = int((b - a - 0.41) // pitch) + 1
+            start = grid((a + b) / 2 - (count - 1) * pitch / 2)
+            for index in range(count):
+                cx = start + index * pitch
+                rect(top, layer, cx - 0.085, y0, cx + 0.085, y1)
 
 
 def draw(folder):
     top = gdstk.Cell("rcosc_comp")
+    cells = generate([(name, generator, {**BARE, **params}) for name, (generator, params) in CELLS.items()]
+                     + [(name, generator, params) for name, (generator, params) in RESISTORS.items()], folder)
 
-    # device cells
-    jobs = {}
-    for rows, gates in ((NMOS, dict(topc=1, botc=0)), (PMOS, dict(topc=0, botc=1))):
-        for _, generator, w, l, *_ in rows:
-            jobs[cell_name(generator, w, l)] = (generator, dict(w=w, l=l, nf=1, viagl=100, viagr=100, **gates))
-    jobs["comp_res_l30_x20"] = (RES, dict(w=0.35, l=STRIP_LENGTH, nx=STRIPS, viagl=100, viagr=100))
-    jobs["comp_res_l2p7"] = (RES, dict(w=0.35, l=2.7, viagl=100, viagr=100))
-    cells = generate([(name, *job) for name, job in jobs.items()], folder)
+    def place(name, x, y, rotation=0):
+        return Part(top, cells[name], x, y, rotation)
 
-    # resistor placement
-    block, small = cells["comp_res_l30_x20"], cells["comp_res_l2p7"]
-    (bx0, by0), (bx1, by1) = block.box
-    (sx0, sy0), (sx1, sy1) = small.box
-    block_pads, small_pads = pads(block), pads(small)
-    bottom, upper = block_pads[:STRIPS], block_pads[STRIPS:]
-    block_x, block_y = sx1 - sx0 + GAP - bx0, -by0
-    small_x = -sx0
-    small_y = block_y + middle(upper[0]) - middle(small_pads[0])
-    top.add(gdstk.Reference(block.cell, (block_x, block_y)), gdstk.Reference(small.cell, (small_x, small_y)))
-    upper = [shifted(b, block_x, block_y) for b in upper]
-    bottom = [shifted(b, block_x, block_y) for b in bottom]
-    small_pads = [shifted(b, small_x, small_y) for b in small_pads]
+    # snap pmos: diodes outside, cross-coupled pair in one cell, a at x = 0 and b at x = 1.58
+    pda = place("comp_pfet_lvt_w1_l0p5", -0.955, 0.32)                  # vddr | a | a
+    cross = place("comp_pfet_lvt_w0p5_l0p5_f2", 0.79, 0.07)             # a | vddr | b, gates b and a
+    pdb = place("comp_pfet_lvt_w1_l0p5", 2.535, 0.32)                   # b | b | vddr
+    bias = place("comp_pfet_lvt_w1p5_l1_f4", -4.52, 0.0)                # icmp | vddr | x | vddr | nb
 
-    # strips in series, xm between strips 9 and 10
-    for index in range(STRIPS - 1):
-        a, b = (bottom if index % 2 == 0 else upper)[index:index + 2]
-        rect(top, MET1, a[0], a[1], b[2], b[3])
+    # input pair under the snap pair, xn1 beside it
+    pair = place("comp_nfet_lvt_w1_l0p5_f2", 0.79, -1.93)               # a | t | b, gates x and cin
+    xn1 = place("comp_nfet_w0p42_l0p5", -1.085, -2.22)                  # vss | cin | x
+    tail = place("comp_nfet_w1_l1_f3", 0.145, -4.21)                    # nb | vss | t | vss, gates nb
 
-    # fb from strip 0 to xrfc
-    fb_y = middle(upper[0])
-    via1(top, centre(upper[0]), fb_y)
-    via1(top, centre(small_pads[0]), fb_y)
-    rect(top, MET2, centre(small_pads[0]), fb_y - 0.16, centre(upper[0]), fb_y + 0.16)
+    # output stage and inverters above the vddr rail
+    xp4 = place("comp_pfet_lvt_w0p75_l0p35", 0, 2.29)                   # vddr | a | d1
+    xp3 = place("comp_pfet_lvt_w0p75_l0p35", 1.58, 2.29)                # vddr | b | z
+    i1p = place("comp_pfet_w0p84_l0p15", 2.72, 2.605)                   # vddr | z | zn
+    i2p = place("comp_pfet_w1p68_l0p15", 3.75, 2.185)                   # vddr | zn | phr
+    mirror = place("comp_nfet_w0p42_l1_f2", 0.61, 3.84)                 # d1 | vss | z, gates d1
+    i1n = place("comp_nfet_w0p42_l0p15", 2.72, 3.84)                    # vss | z | zn
+    i2n = place("comp_nfet_w0p84_l0p15", 3.75, 4.05)                    # vss | zn | phr
 
-    # resistor rings joined, block ring up to vss
-    tie_y = small_y + sy0 + 0.6
-    rect(top, MET1, rings(small)[1][2] + small_x, tie_y, rings(block)[0][0] + block_x, tie_y + 0.3)
-    ring_right = shifted(rings(block)[1], block_x, block_y)
+    # snakes under the core, flush with its right edge; the rails and icmp run out to their left edge
+    outline = Part(None, cells["comp_res_l33p68_x9"], 0, 0)
+    width = outline.box[2] - outline.box[0]
+    core, right = -7.8, 4.5
+    left = right - 2 * width - 0.4
 
-    # row placement
-    row_x = small_x + sx1 + GAP
-    placed = {}
-    right = 0
-    for rows in (NMOS, PMOS):
-        x = row_x
-        for name, generator, w, l, *_ in rows:
-            device = cells[cell_name(generator, w, l)]
-            x -= device.box[0][0]
-            placed[name] = (device, x)
-            x += device.box[1][0] + GAP
-        right = max(right, x - GAP)
-    left = 0
+    # implants filled between neighbours, whose own ones stop too close together
+    rect(top, PSDM, -7.37, -1.055, 4.24, 1.125)
+    rect(top, PSDM, -0.59, 1.88, 4.24, 2.97)
+    rect(top, NSDM, -0.95, 3.66, 4.24, 4.75)
+    rect(top, NSDM, -1.75, -2.4, 1.85, -1.15)
 
-    # stubs as net, channel, part, x, terminal, row; a row's terminals move with its height
-    stubs = []
-    for rows, row, sd_part, gate_part, body, body_part in (
-            (NMOS, "n", ("nsd", "high"), ("gate", "low"), "VSS", ("nsd", "high")),
-            (PMOS, "p", ("psd", "low"), ("gate", "high"), "VDDR", ("rail", "")),
-    ):
-        for name, generator, w, l, left_net, gate_net, right_net in rows:
-            device, x = placed[name]
-            gate = device.gate[0]
-            stubs.append((gate_net, *gate_part, x + centre(gate), gate, row))
-            for stripe, net in zip(device.sd, (left_net, right_net)):
-                if net != body and net != gate_net:
-                    stubs.append((net, *sd_part, x + centre(stripe), stripe, row))
-            ring = sorted(device.ring)[1 if right_net == body and left_net != body else 0]
-            stubs.append((body, *body_part, x + centre(ring), ring, row))
-    stubs.append(("X", "nsd", "low", centre(upper[-1]), upper[-1], None))
-    stubs.append(("VSS", "nsd", "low", centre(ring_right), ring_right, None))
-    stubs.append(("CIN", "gate", "low", centre(small_pads[1]), small_pads[1], None))
+    # n-well over both pmos rows, n-tap under the vddr rail with gaps for a and b
+    rect(top, NWELL, -7.425, -0.5, 4.295, 3.155)
+    vddr_tap = 1.35
+    tap(top, -7.2, 3.1, vddr_tap, "n", gaps=((-0.255, 0.255), (1.325, 1.835)))
+    li(top, 3.1, vddr_tap, i2p.stripes[0][2], vddr_tap + TAP_HEIGHT)
+    vddr_y = vddr_tap + TAP_HEIGHT / 2
+    m1(top, left, vddr_y - RAIL, 3.1, vddr_y + RAIL)
 
-    # segments per net and part, with port ends at the edge
-    segments = {}
-    for net, channel, part, x, *_ in stubs:
-        if channel == "rail":
-            continue
-        low, high = segments.get((net, channel, part), (x, x))
-        segments[(net, channel, part)] = (min(low, x), max(high, x))
-    for key, edge in ((("CIN", "gate", "low"), left), (("ICMP", "gate", "high"), left),
-                      (("VSS", "nsd", "high"), right), (("PHR", "nsd", "high"), right)):
-        low, high = segments[key]
-        segments[key] = (min(low, edge + 0.2), max(high, edge - 0.2))
+    # p-taps over the output row and under the tail
+    vss_top = 4.95
+    tap(top, -0.95, 4.3, vss_top, "p")
+    vss_top_y = vss_top + TAP_HEIGHT / 2
+    m1(top, left, vss_top_y - RAIL, 4.3, vss_top_y + RAIL)
+    # xrfc's ring, drawn later, makes the tail's tap; this only puts mcons on it for the rail
+    vss_bottom = -5.385
+    for index in range(13):
+        cx = -2.16 + index * 0.36
+        rect(top, MCON, cx - 0.085, vss_bottom, cx + 0.085, vss_bottom + TAP_HEIGHT)
+    vss_bottom_y = vss_bottom + TAP_HEIGHT / 2
+    m1(top, -2.4, vss_bottom_y - RAIL, 2.45, vss_bottom_y + RAIL)
 
-    # metal-3 joins, kept off cin
-    order = {part: index for index, part in enumerate(CHANNELS)}
-    keepout = segments[("CIN", "gate", "low")]
-    joins = {}
-    for net in sorted({key[0] for key in segments}):
-        parts = [key for key in segments if key[0] == net]
-        if len(parts) < 2:
-            continue
-        span = (min(order[key[1:]] for key in parts), max(order[key[1:]] for key in parts))
-        lows = max(segments[key][0] for key in parts)
-        highs = min(segments[key][1] for key in parts)
-        want = snap((lows + highs) / 2)
-        for step in range(40):
-            x = snap(want + M3_PITCH * ((step + 1) // 2) * (1 if step % 2 else -1))
-            clash = any(abs(x - other) < M3_PITCH and span[0] <= other_span[1] and other_span[0] <= span[1]
-                        for other, other_span in joins.values())
-            covered = span[0] <= order[("gate", "low")] <= span[1] and keepout[0] - 0.6 < x < keepout[1] + 0.6
-            if not clash and not covered and left + 0.3 < x < right - 0.3:
-                break
-        joins[net] = (x, span)
-        for key in parts:
-            low, high = segments[key]
-            segments[key] = (min(low, x), max(high, x))
+    # sources up to the vddr tap in li, or on metal 1 past a gate pad
+    for stripe in (pda.stripes[0], cross.stripes[1], pdb.stripes[1], i1p.stripes[0]):
+        li(top, stripe[0], min(stripe[3], vddr_tap), stripe[2], max(stripe[1], vddr_tap + TAP_HEIGHT))
+    for stripe in (bias.stripes[1], bias.stripes[3]):
+        contact(top, centre(stripe), stripe[3] - 0.2)
+        m1(top, centre(stripe) - 0.115, stripe[3] - 0.2, centre(stripe) + 0.115, vddr_y)
+    for part in (xp4, xp3):
+        stripe = part.stripes[0]
+        contact(top, centre(stripe), stripe[1] + 0.2)
+        m1(top, centre(stripe) - 0.115, vddr_y, centre(stripe) + 0.115, stripe[1] + 0.2)
 
-    # tracks by interval packing
-    tracks = {}
-    counts = {}
-    for part in CHANNELS:
-        ends = []
-        for key in sorted((k for k in segments if k[1:] == part), key=lambda k: segments[k][0]):
-            low, high = segments[key]
-            index = next((i for i, end in enumerate(ends) if end + 0.6 < low), len(ends))
-            if index == len(ends):
-                ends.append(high)
-            ends[index] = high
-            tracks[key] = index
-        counts[part] = len(ends)
+    # sources to the vss taps
+    for stripe in (mirror.stripes[1], i1n.stripes[0], i2n.stripes[0]):
+        li(top, stripe[0], stripe[3], stripe[2], vss_top + TAP_HEIGHT)
+    for stripe in (tail.stripes[1], tail.stripes[3]):
+        li(top, stripe[0], vss_bottom, stripe[2], stripe[1])
+    stripe = xn1.stripes[0]
+    contact(top, centre(stripe), stripe[1] + 0.2)
+    m1(top, centre(stripe) - 0.115, vss_bottom_y, centre(stripe) + 0.115, stripe[1] + 0.2)
 
-    # heights
-    n_half = max(placed[name][0].box[1][1] for name, *_ in NMOS)
-    p_half = max(placed[name][0].box[1][1] for name, *_ in PMOS)
-    nsd_bottom = block_y + by1
-    nsd_top = channel_top(nsd_bottom, counts[("nsd", "low")] + counts[("nsd", "high")])
-    n_y = nsd_top + n_half
-    gate_bottom = n_y + n_half
-    gate_top = channel_top(gate_bottom, counts[("gate", "low")] + counts[("gate", "high")])
-    p_y = gate_top + p_half
-    psd_bottom = p_y + p_half
-    psd_top = channel_top(psd_bottom, counts[("psd", "low")])
-    rail = psd_top + 0.3
-    edges = {"nsd": (nsd_bottom, nsd_top), "gate": (gate_bottom, gate_top), "psd": (psd_bottom, psd_top)}
+    # icmp: gate bar over the bias row, tied to its diode stripe, out to the left edge
+    pads = bias.pads
+    li(top, left, pads[0][1], pads[-1][2], pads[0][3])
+    stripe = bias.stripes[0]
+    li(top, stripe[0], stripe[3], stripe[2], pads[0][1])
 
-    def track_y(key):
-        bottom_y, top_y = edges[key[1]]
-        if key[2] == "low":
-            return bottom_y + MARGIN + tracks[key] * PITCH
-        return top_y - MARGIN - tracks[key] * PITCH
+    # a: diode pad and stripe, strap to the cross pair, down to the channel and up to xp4
+    pad, stripe = pda.pads[0], pda.stripes[1]
+    li(top, pad[2], pad[1], stripe[2], stripe[1])
+    li(top, stripe[2], 0.1, cross.stripes[0][0], 0.27)
+    a_low, a_high = -1.085, -0.915
+    li(top, stripe[0], a_low, stripe[2], pad[3])
+    stripe = pair.stripes[0]
+    li(top, pda.stripes[1][0], a_low, stripe[2], a_high)
+    li(top, stripe[0], stripe[3], stripe[2], a_low)
+    pad = cross.pads[1]
+    jumper(top, centre(stripe), (a_low + a_high) / 2, centre(pad), (pad[1] + pad[3]) / 2)
+    stripe = cross.stripes[0]
+    li(top, stripe[0], stripe[3], stripe[2], xp4.pads[0][1])
 
-    # rows
-    for rows, y in ((NMOS, n_y), (PMOS, p_y)):
-        for name, *_ in rows:
-            device, x = placed[name]
-            top.add(gdstk.Reference(device.cell, (x, y)))
-    last, last_x = placed[PMOS[-1][0]]
-    rect(top, NWELL, row_x, p_y - p_half, last_x + last.box[1][0], p_y + p_half)
+    # b: the mirror image, its channel track above a's
+    pad, stripe = pdb.pads[0], pdb.stripes[0]
+    li(top, stripe[0], pad[1], pad[0], stripe[1])
+    li(top, cross.stripes[2][2], 0.1, stripe[0], 0.27)
+    b_low, b_high = -0.745, -0.575
+    li(top, stripe[0], b_low, stripe[2], pad[3])
+    pad = cross.pads[0]
+    li(top, pad[0], b_low, stripe[2], b_high)
+    li(top, pad[0], b_low, pad[0] + 0.17, pad[3])
+    stripe = pair.stripes[2]
+    li(top, stripe[0], stripe[3], stripe[2], b_low)
+    stripe = cross.stripes[2]
+    li(top, stripe[0], stripe[3], stripe[2], xp3.pads[0][1])
 
-    # body and diode ties inside each device
-    for rows, y, body in ((NMOS, n_y, "VSS"), (PMOS, p_y, "VDDR")):
-        for name, generator, w, l, left_net, gate_net, right_net in rows:
-            device, x = placed[name]
-            for index, (stripe, net) in enumerate(zip(device.sd, (left_net, right_net))):
-                stripe = shifted(stripe, x, y)
-                if net == body:
-                    ring = shifted(sorted(device.ring)[index], x, y)
-                    if index == 0:
-                        rect(top, MET1, ring[2], stripe[1], stripe[0], stripe[3])
-                    else:
-                        rect(top, MET1, stripe[2], stripe[1], ring[0], stripe[3])
-                elif net == gate_net:
-                    gate = shifted(device.gate[0], x, y)
-                    rect(top, MET1, stripe[0], min(stripe[1], gate[1]), stripe[2], max(stripe[3], gate[3]))
-                    rect(top, MET1, min(stripe[0], gate[0]), gate[1], max(stripe[2], gate[2]), gate[3])
+    # d1: xp4's drain straight up into the mirror's first gate pad, both pads and the diode stripe
+    stripe, pads = xp4.stripes[1], mirror.pads
+    li(top, stripe[0], stripe[3], stripe[2], pads[0][1])
+    li(top, pads[0][2], pads[0][1], pads[1][0], pads[0][3])
+    stripe = mirror.stripes[0]
+    li(top, stripe[0], pads[0][1], pads[0][0], stripe[1])
 
-    # stubs down or up to their tracks
-    row_y = {"n": n_y, "p": p_y, None: 0}
-    for net, channel, part, x, box, row in stubs:
-        box = shifted(box, 0, row_y[row])
-        y = rail if channel == "rail" else track_y((net, channel, part))
-        edge = box[3] if y > box[3] else box[1]
-        rect(top, MET1, x - 0.115, min(edge, y), x + 0.115, max(edge, y))
-        if channel != "rail":
-            via1(top, x, y)
+    # z: xp3's drain up beside the mirror's pad into its drain, across to the first inverter's gates
+    low, high = xp3.stripes[1], mirror.stripes[2]
+    column = pads[1][2] + 0.17
+    li(top, column, low[3] - 0.2, column + 0.17, high[1] + 0.2)
+    li(top, low[0], low[3] - 0.2, column + 0.17, low[3])
+    gate_low, gate_high = i1p.pads[0], i1n.pads[0]
+    li(top, column, gate_low[1], gate_low[0], gate_low[3])
+    li(top, gate_low[0], gate_low[1], gate_low[2], gate_high[3])
+    for low, high in ((i1p, i1n), (i2p, i2n)):
+        rect(top, POLY, low.pads[0][0], low.pads[0][3], low.pads[0][2], high.pads[0][1])
 
-    # tracks on metal 2, joins on metal 3
-    for key, (low, high) in segments.items():
-        y = track_y(key)
-        rect(top, MET2, low - 0.16, y - TRACK / 2, high + 0.16, y + TRACK / 2)
-    for net, (x, span) in joins.items():
-        ys = [track_y(key) for key in segments if key[0] == net]
-        for y in ys:
-            via2(top, x, y)
-        rect(top, MET3, x - 0.185, min(ys) - 0.185, x + 0.185, max(ys) + 0.185)
+    # zn and phr: drains joined on metal 1 past the gate pads; zn into the second inverter's gates
+    for low, high in ((i1p, i1n), (i2p, i2n)):
+        x = centre(low.stripes[1])
+        contact(top, x, low.stripes[1][3] - 0.15)
+        contact(top, x, high.stripes[1][1] + 0.15)
+        m1(top, x - 0.115, low.stripes[1][3] - 0.15, x + 0.115, high.stripes[1][1] + 0.15)
+    gate_low, gate_high = i2p.pads[0], i2n.pads[0]
+    li(top, gate_low[0], gate_low[1], gate_low[2], gate_high[3])
+    x = centre(i1p.stripes[1])
+    landing = i1p.pads[0][2] + 0.17 + 0.085
+    y = (gate_low[1] + gate_low[3]) / 2
+    contact(top, landing, y)
+    m1(top, x - 0.115, y - 0.145, landing + 0.145, y + 0.145)
+    li(top, landing - 0.085, gate_low[1], gate_low[0], gate_low[3])
+    phr_y = i2n.stripes[1][1] + 0.15
+    m1(top, centre(i2n.stripes[1]), phr_y - 0.115, right, phr_y + 0.115)
 
-    # vddr rail
-    rect(top, MET1, left, rail - 0.3, right, rail + 0.3)
+    # x: bias drain and xn1's drain on metal 1 under the channel, xn1's drain into xna's gate pad
+    x_y = -1.485
+    stripe = bias.stripes[2]
+    li(top, stripe[0], x_y - 0.145, stripe[2], stripe[1])
+    stripe = xn1.stripes[1]
+    li(top, stripe[0], stripe[3], stripe[2], x_y + 0.145)
+    jumper(top, centre(bias.stripes[2]), x_y, centre(stripe), x_y)
+    pad = xn1.pads[0]
+    li(top, pad[2] + 0.17, pair.pads[0][1], pad[2] + 0.34, stripe[1] + 0.25)
+    li(top, pad[2] + 0.17, pair.pads[0][1], pair.pads[0][0], pair.pads[0][3])
+
+    # cin: xn1's gate pad down to its track, along under xna, up into xnbb's gate pad
+    cin_low, cin_high = -3.105, -2.935
+    li(top, pad[0], cin_low, pad[0] + 0.17, pad[1])
+    cin_end = 2.885
+    li(top, pad[0], cin_low, cin_end, cin_high)
+    gate = pair.pads[1]
+    li(top, centre(gate) - 0.085, cin_low, centre(gate) + 0.085, gate[1])
+
+    # t: pair's common source down to the tail on metal 1
+    high, low = pair.stripes[1], tail.stripes[2]
+    jumper(top, centre(high), high[1] + 0.15, centre(low), low[3] - 0.15)
+
+    # nb: bias drain down to the tail's diode stripe and its gate bar
+    stripe, pads = tail.stripes[0], tail.pads
+    li(top, pads[0][0], pads[0][1], pads[-1][2], pads[0][3])
+    li(top, stripe[0] - 0.15, stripe[3], pads[0][0], pads[0][3])
+    high = bias.stripes[4]
+    li(top, high[0], stripe[3], high[2], high[1])
+
+    # feedback resistor: xrfc under the tail with its ring on the tail's tap, the two snakes below it
+    xrfc = place("comp_res_l2p7", 0.45, -6.04, 90)
+    fb_head, cin_head = sorted(xrfc.heads, key=lambda b: b[0])
+    ring_bottom = min(b[1] for b in xrfc.taps)
+
+    # the snakes fold the chain back: x and fb heads on top, xm at the bottom, whose load speeds the loop
+    snake_y = ring_bottom - 0.6 - outline.box[3]
+    xrfb = place("comp_res_l33p68_x9", right - outline.box[2], snake_y, "mirror")
+    xrfa = place("comp_res_l33p68_x9", xrfb.x - width - 0.4, snake_y)
+    x_head, a_low = sorted(xrfa.heads, key=lambda b: -b[3])
+    fb_low, b_low = sorted(xrfb.heads, key=lambda b: -b[3])
+    for head in (x_head, fb_low):
+        head_contacts(top, head, "top")
+    for head in (a_low, b_low):
+        head_contacts(top, head, "bottom")
+
+    # cin down on metal 1 into xrfc's head, and out to the right edge
+    cin_y = (cin_low + cin_high) / 2
+    contact(top, cin_end - 0.085, cin_y)
+    m1(top, cin_end - 0.2, (cin_head[1] + cin_head[3]) / 2, cin_end + 0.03, cin_y)
+    m1(top, cin_end - 0.2, cin_y - 0.115, right, cin_y + 0.115)
+
+    # fb and x straight down on metal 1, xm along the bottom
+    m1(top, centre(fb_low) - 0.145, fb_low[3] - 0.5, centre(fb_low) + 0.145, fb_head[1] + 0.2)
+    m1(top, centre(fb_low) - 0.145, fb_head[1] + 0.2, centre(fb_head) + 0.145, fb_head[1] + 0.49)
+    x = centre(bias.stripes[2])
+    m1(top, x - 0.115, x_head[3] - 0.5, x + 0.115, x_y)
+    m1(top, centre(x_head) - 0.145, x_head[3] - 0.5, x + 0.115, x_head[3] - 0.21)
+    xm_y = a_low[1] - 0.6
+    for head in (a_low, b_low):
+        m1(top, centre(head) - 0.145, xm_y - 0.115, centre(head) + 0.145, head[1] + 0.5)
+    m1(top, centre(a_low) - 0.145, xm_y - 0.115, centre(b_low) + 0.145, xm_y + 0.115)
+
+    # resistor rings tied to each other and to xrfc's, which lies on the tail's tap
+    gap = (xrfa.box[2] + xrfb.box[0]) / 2
+    y = (xrfb.box[1] + xrfb.box[3]) / 2
+    contact(top, gap - 0.41, y)
+    contact(top, gap + 0.41, y)
+    m1(top, gap - 0.41, y - 0.115, gap + 0.41, y + 0.115)
+    x = 3.0
+    top_ring = max(xrfb.taps, key=lambda b: b[3])
+    contact(top, x, (top_ring[1] + top_ring[3]) / 2)
+    contact(top, x, ring_bottom + 0.085)
+    m1(top, x - 0.115, (top_ring[1] + top_ring[3]) / 2, x + 0.115, ring_bottom + 0.085)
+
+    # vss rails joined on metal 2 along the left edge
+    via1(top, -2.25, vss_bottom_y)
+    via1(top, core + 0.2, vss_top_y)
+    rect(top, MET2, core + 0.04, vss_bottom_y - 0.16, -2.09, vss_bottom_y + 0.16)
+    rect(top, MET2, core + 0.04, vss_bottom_y - 0.16, core + 0.36, vss_top_y + 0.16)
 
     # ports
-    label(top, "VDDR", MET1, right - 0.3, rail)
-    label(top, "VSS", MET2, right - 0.1, track_y(("VSS", "nsd", "high")))
-    label(top, "PHR", MET2, right - 0.1, track_y(("PHR", "nsd", "high")))
-    label(top, "CIN", MET2, left + 0.1, track_y(("CIN", "gate", "low")))
-    label(top, "ICMP", MET2, left + 0.1, track_y(("ICMP", "gate", "high")))
+    label(top, "VDDR", MET1, left + 0.1, vddr_y)
+    label(top, "VSS", MET1, left + 0.1, vss_top_y)
+    label(top, "PHR", MET1, right - 0.1, phr_y)
+    label(top, "CIN", MET1, right - 0.1, cin_y)
+    contact(top, left + 0.2, (bias.pads[0][1] + bias.pads[0][3]) / 2)
+    label(top, "ICMP", MET1, left + 0.2, (bias.pads[0][1] + bias.pads[0][3]) / 2)
     return top
