@@ -13,12 +13,14 @@ STUB = 0.23
 MARGIN = 0.8
 COLUMN = 1.0
 GAP = 1.5
-RANK = {"CIN": 0, "VDD": 1, "VSS": 1, "VC": 2}
-RIGHT = ["VC"]
 LETTER = {"D": "VDD", "R": "XR", "R'": "XR", "C": "XC", "F": "XF", "P": "XP", "Q": "XQ"}
-UPPER = [("XPKQ", 2), ("XPKP", 2), ("XPKF", 2), ("XPKC", 2), ("XPB", 1), ("XSC1", 1), ("XSCD", 1),
-         ("XSC0", 1), ("XPKR", 2)]
-LOWER = ["XNMR", "XNKM", "XSD1", "XSDD", "XSD0", "XNKV", "XNKR"]
+UPPER = [("XPB", 1), ("XPKQ", 2), ("XPKP", 2), ("XPKF", 2), ("XPKC", 2), ("XPKR", 2)]
+
+# the switches sit at the right edge under xpkc, with xnkv among them to keep vc short
+STEERING = ["XNMR", "XNKR", "XNKM", "XSD1", "XSDD", "XSD0", "XSC1", "XNKV", "XSC0", "XSCD"]
+
+# nets joined by metal 3 where their tracks meet, not in the column left of the rows
+LOCAL = ["PC", "YD", "DUMP"]
 
 # a snake of four 20.77 um bars extracts as 79.31 um, against 79.32 um in the schematic
 SNAKE = {"l": 20.77, "nx": 4, "snake": 1}
@@ -84,8 +86,8 @@ class Part:
 
 
 class Row:
-    def __init__(self, rail=None):
-        self.parts, self.rail = [], rail
+    def __init__(self, rail=None, up=None, down=None):
+        self.parts, self.rail, self.rank = [], rail, {"up": up or {}, "down": down or {}}
 
     def add(self, part, gap):
         """Place part after the last one; a negative gap lays their guard rings on one another."""
@@ -114,7 +116,7 @@ class Row:
 
 def plan(devices, letters):
     """Generator calls, and for each row its cells with the netlist entries they draw."""
-    specs, array, mirror, upper, lower = {}, [], [], [], []
+    specs, array, mirror, upper, steering = {}, [], [], [], []
     units = [name[:-1] for name in devices if name.startswith(("XPA", "XPD")) and name.endswith("A")]
     assert len(units) == len(letters)
     for unit, letter in zip(units, letters):
@@ -132,7 +134,7 @@ def plan(devices, letters):
         specs[key] = ("sky130_fd_pr__nfet_01v8", {"w": stack[0]["w"], "l": stack[0]["l"], "nf": 3, "botc": 0,
                                                   "viagl": 100, "viagr": 100 if dummy else 0})
         mirror.append((key, stack, dummy))
-    for names, row in [(UPPER, upper), ([(name, 1) for name in LOWER], lower)]:
+    for names, row in [(UPPER, upper), ([(name, 1) for name in STEERING], steering)]:
         for name, fingers in names:
             fet = devices[name]
             width = round(fet["w"] / fingers, 3)
@@ -142,17 +144,17 @@ def plan(devices, letters):
             row.append((key, fet))
     specs["ramp_res_high_w0p35_snake4"] = ("sky130_fd_pr__res_high_po_0p35",
                                           {"w": devices["XRG1"]["w"], "viagl": 100, **SNAKE})
-    return specs, array, mirror, upper, lower
+    return specs, array, mirror, upper, steering
 
 
-def turned(device, fet):
+def turned(device, fet, tie="up"):
     """A single device upside down: source and drain up, gate down, ring metal on the right."""
     part = Part(device, 180)
     drain, gate, source, body = fet["nodes"]
     for index, box in enumerate(device.sd):
         part.terminals.append((box, drain if index % 2 else source, "up"))
     part.gate(gate, "down")
-    part.terminals.append((device.ring[0], body, "up"))
+    part.terminals.append((device.ring[0], body, tie))
     return part
 
 
@@ -172,17 +174,25 @@ def stacked(device, rotation, supply, drain, gate, dummy):
     return part
 
 
-def rows_of(cells, devices, array, mirror, upper, lower):
-    top, middle, bottom = Row("VDD"), Row(), Row("VSS")
+def rows_of(cells, devices, array, mirror, upper, steering):
+    # cin and vc take the tracks next to their rows. supply tracks run between ph and phb, between
+    # them and nr, and between the steering nodes and the cascode gates above.
+    top, bottom = Row("VDD"), Row("VSS")
+    middle = Row(up={"CIN": 0, "VDD": 1})
+    switches = Row(up={"VC": 0, "VSS": 9}, down={"PH": 0, "VSS": 1, "PHB": 2, "VDD": 3})
 
     # pmos array
     for key, first, second, dummy in array:
         part = stacked(cells[key], -90, "VDD", second["nodes"][0], first["nodes"][1], dummy)
         top.add(part, -2 * part.inset)
 
-    # cascodes, switches and dump bias
+    # pmos cascodes and dump bias
     for key, fet in upper:
         middle.add(turned(cells[key], fet), GAP)
+
+    # nmos cascodes, dump diode and switches, whose bodies tie into the shields of their gate band
+    for key, fet in steering:
+        switches.add(turned(cells[key], fet, "down" if fet["nodes"][1] in ("PH", "PHB") else "up"), GAP)
 
     # nmos mirror
     for key, stack, dummy in mirror:
@@ -200,17 +210,12 @@ def rows_of(cells, devices, array, mirror, upper, lower):
     part.terminals += [(part.pads[0], nodes[0], "down"), (part.pads[1], nodes[1], "down"),
                        (part.device.sd[0], nodes[2], "down")]
     bottom.add(part, GAP)
-
-    # nmos cascodes, switches and dump diode
-    for key, fet in lower:
-        bottom.add(turned(cells[key], fet), GAP)
-    return [top, middle, bottom]
+    return [top, middle, switches, bottom]
 
 
-def band(nets, start, direction):
+def band(nets, start, direction, rank):
     """Track heights, the first net at start and the rest away from the row by direction."""
-    # cin nearest its row with a supply between it and vc
-    order = sorted(nets, key=lambda net: (RANK.get(net, 2), net))
+    order = sorted(nets, key=lambda net: (rank.get(net, 5), net))
     return {net: start + direction * index * PITCH for index, net in enumerate(order)}
 
 
@@ -226,9 +231,9 @@ def contact_li(cell, box):
 
 def draw(folder):
     devices, letters = parse(NETLIST)
-    specs, array, mirror, upper, lower = plan(devices, letters)
+    specs, array, mirror, upper, steering = plan(devices, letters)
     cells = generate([(key, generator, params) for key, (generator, params) in specs.items()], folder)
-    rows = rows_of(cells, devices, array, mirror, upper, lower)
+    rows = rows_of(cells, devices, array, mirror, upper, steering)
     top = gdstk.Cell("rcosc_ramp")
     right = max(row.width for row in rows)
 
@@ -236,9 +241,9 @@ def draw(folder):
     y, bands = 0.0, []
     for row in rows:
         up = row.nets("up")
-        above = band(up, y - (len(up) - 1) * PITCH, 1) if up else {}
+        above = band(up, y - (len(up) - 1) * PITCH, 1, row.rank["up"]) if up else {}
         row.settle(right, y - (len(up) - 1) * PITCH - MARGIN if up else y)
-        below = band(row.nets("down"), row.bottom - MARGIN, -1)
+        below = band(row.nets("down"), row.bottom - MARGIN, -1, row.rank["down"])
         bands.append({"up": above, "down": below})
         y = (min(below.values()) if below else row.bottom) - 2 * PITCH
 
@@ -286,11 +291,20 @@ def draw(folder):
             box = [min(r[0] for r in rails), rails[0][1], max(r[2] for r in rails), rails[0][3]]
             levels.setdefault(row.rail, []).append((MET1, snap((box[1] + box[3]) / 2), box))
 
-    # metal-3 joins left of the lower rows, and vc's at the right edge
-    joined = [net for net in levels if len(levels[net]) > 1 and net not in RIGHT]
+    # metal-3 joins left of the lower rows
+    joined = [net for net in levels if len(levels[net]) > 1 and net not in LOCAL]
     column = snap(min(row.left for row in rows[1:]) - 2.0)
     places = [(net, column - index * COLUMN) for index, net in enumerate(joined)]
-    places += [(net, right + (index + 1) * COLUMN) for index, net in enumerate(RIGHT)]
+
+    # local joins at the left end of the tracks' overlap
+    for net in LOCAL:
+        low = max(span[0] for _, _, span in levels[net])
+        high = min(span[1] for _, _, span in levels[net])
+        x = snap(low if low <= high else (low + high) / 2)
+        while any(abs(x - other) < COLUMN for _, other in places):
+            x += COLUMN
+        places.append((net, x))
+
     for net, x in places:
         heights = []
         for layer, height, span in levels[net]:
@@ -302,12 +316,13 @@ def draw(folder):
             heights.append(height)
         rect(top, MET3, x - 0.2, min(heights) - 0.185, x + 0.2, max(heights) + 0.185)
 
-    # ports at the right edge
-    edge = right + (len(RIGHT) + 1) * COLUMN
+    # ports at the right edge, and every supply track out to it as a shield
+    edge = right + COLUMN
     for net in PORTS:
-        _, height, span = next(level for level in levels[net] if level[0] == MET2)
-        span[1] = edge
-        label(top, net, MET2, edge - 0.1, height)
+        tracks = [level for level in levels[net] if level[0] == MET2]
+        for _, _, span in tracks if net in ("VDD", "VSS") else tracks[:1]:
+            span[1] = edge
+        label(top, net, MET2, edge - 0.1, tracks[0][1])
 
     for found in levels.values():
         for layer, height, span in found:
