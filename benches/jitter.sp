@@ -56,7 +56,7 @@ cobs fobs 0 {tdecide/1k}
 
 * a copy of rcosc's integrating capacitor, alone, for its value at this corner
 vcap ctop 0 dc 0 ac 1
-xcint ctop 0 sky130_fd_pr__cap_mim_m3_1 w=36.5 l=36.5
+xcint ctop 0 sky130_fd_pr__cap_mim_m3_1 w=36.76 l=36.76
 
 .control
 set num_threads=1

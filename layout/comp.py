@@ -3,7 +3,7 @@ import math
 
 import gdstk
 
-from layout.draw import DIFF, LI, LICON, MCON, MET1, MET2, NWELL, POLY, TAP, generate, label, rect, via1
+from layout.draw import DIFF, LI, LICON, MCON, MET1, MET2, NWELL, POLY, TAP, generate, label, name, rect, via1
 
 NFET, NLVT = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"
 PFET, PLVT = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"
@@ -371,6 +371,10 @@ def draw(folder):
     via1(top, core + 0.2, vss_top_y)
     rect(top, MET2, core + 0.04, vss_bottom_y - 0.16, -2.09, vss_bottom_y + 0.16)
     rect(top, MET2, core + 0.04, vss_bottom_y - 0.16, core + 0.36, vss_top_y + 0.16)
+
+    # inner nets that the loop and jitter benches probe
+    name(top, "FB", MET1, centre(fb_low), fb_head[1] + 0.3)
+    name(top, "XM", MET1, centre(a_low), xm_y)
 
     # ports
     label(top, "VDDR", MET1, left + 0.1, vddr_y)

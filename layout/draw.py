@@ -70,6 +70,11 @@ def label(cell, text, layer, x, y):
     cell.add(gdstk.Label(text, (x, y), layer=PIN[layer][0], texttype=PIN[layer][1]))
 
 
+def name(cell, text, layer, x, y):
+    """Net name on a metal, without a pin, so that benches can probe an inner net of the extraction."""
+    cell.add(gdstk.Label(text, (x, y), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+
 class Device:
     """A kit device cell drawn by Magic's generator, with its terminals on metal 1.
 

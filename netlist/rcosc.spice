@@ -8,7 +8,7 @@ xblank vddr VSS phr ph phb rcosc_blank
 xbuf VDD VSS ph phb CLK rcosc_buf
 
 * integrating capacitor, top plate on vc
-xcint vc VSS sky130_fd_pr__cap_mim_m3_1 w=37.55 l=37.55 $ 2.843 pF, code 16 at 7.64 MHz at tt (sizing.trimchain)
+xcint vc VSS sky130_fd_pr__cap_mim_m3_1 w=36.76 l=36.76 $ 2.72 pF: sizing.trimchain gave 37.55 on the schematic, cut so that code 16 runs at 7.63 MHz at tt on the extracted core
 
 * estimated wire loads
 cwvc vc VSS 8f
