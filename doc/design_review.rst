@@ -181,8 +181,12 @@ checked for the cases that it could break in turn.
      - low
      - The kit's diode models put round-off current steps of microamps into ngspice transients, which
        made the period depend on the time step; the junction is left to the extracted layout.
-     - the extracted layout, not built yet
-     - Open until the layout exists.
+     - the extracted layout (``signoff/rcosc_gm.toml``, pex)
+     - The drawn well (second cut of ``layout/gm.py``) is as small as the spacing rules allow. Magic puts
+       4.0 fF between PW and VDDR, an area capacitance of 0.12 fF/um2 with no junction device, against the
+       28 fF estimate, which was taken for a larger well at a junction density of about 0.4 fF/um2. The
+       extracted figure is what the benches simulate, and the real junction can be larger. With the
+       estimate in the schematic the frequency at tt, code 16 was 0.86% higher.
    * - A4
      - The break-before-make gates and the charge-cancel gate XKC add delay between PH and the well, and
        XKC's charge follows VDD while the kick follows V_S.
