@@ -92,4 +92,4 @@ Each failure met while the design was built, with its cause and its fix. Figures
 
 **Comparator slowed by its own wiring.** The first drawn comparator, with one guard ring a device and metal-2 tracks along each row, put 3 to 8 fF of wire on the snap stage's outputs (a, b), the output stage (z, d1) and the inverters (zn, PHR). Those nodes run at a few microamps, so the whole oscillator at tt, code 16 fell from 7.628 MHz on the schematic to 6.973 MHz with only the comparator drawn (`signoff sim ... osc` on 1fdf6b2, hand runs). Removing the extracted capacitors of one group of nets at a time gave a period of 132.3 ns without those on z, zn, d1 and PHR and 135.4 ns without those on a and b, against 143.2 ns with all of them and 129.4 ns with none; those on x, t and nb moved nothing. The schematic had no wire load on these nodes. The drawn ramp (7.473 MHz alone) coupled PH and PHB to each other (20 fF) and into the bias nets IRP and nr (8 fF each), and the drawn transconductor (7.526 MHz alone) coupled VC to the switched well PW (2.1 fF) and loaded the NOR outputs PHN and PHBN with 8 fF each. The three blocks were redrawn with local wiring on those nets. The comparator went from 82.7 to 25.0 fF of wiring in all (a, b, z, zn, d1 and PHR each 0.6 to 1.6 fF), the ramp's PH and PHB from 51 and 38 fF to 6.3 and 5.4 fF with at most 0.13 fF to a bias net, and VC to PW in the transconductor from 2.06 to 0.12 fF. With all three drawn the oscillator ran at 7.339 MHz at tt, code 16, against 7.563 MHz on the schematic without the estimated well junction (hand runs on 5f594fb), so the integrating capacitor was cut from 37.55 to 36.76 um a side, which gave 7.632 MHz.
 
-**Drift and supply moved by the drawn core.** In the CI run of f05d291 the extracted core drifts -2.52% at tt (code 19), +0.66% at ss (code 29) and -2.36% at ff (code 4), against -0.81, -2.80 and -1.99% on the schematic, and its supply shift is 0.20, 0.89 and 0.69% against 0.56, 0.18 and 0.36%. At ss, 27 C, code 29 the shift of 0.90% fell to 0.37% with the comparator's extracted wiring removed and to 0.32% with the ramp's removed, and stayed at 0.84% without the transconductor's (hand runs of the trim bench's decks). The longer comparator delay lets the CIN swing after each trip act on the I_R array's drain for longer, the mechanism of the supply row on the schematic. Both rows stay pending.
+**Drift and supply moved by the drawn core.** In the CI run of f05d291 the extracted core drifts -2.52% at tt (code 19), +0.66% at ss (code 29) and -2.36% at ff (code 4), against -0.81, -2.80 and -1.99% on the schematic, and its supply shift is 0.20, 0.89 and 0.69% against 0.56, 0.18 and 0.36%. At ss, 27 C, code 29 the shift of 0.90% fell to 0.37% with the comparator's extracted wiring removed and to 0.32% with the ramp's removed, and stayed at 0.84% without the transconductor's (hand runs of the trim bench's decks). Where in those two blocks the shift arises was not split further. Both rows stay pending.
