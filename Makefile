@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sizing osc test unit gds layout-plot signoff pending trim-tt startup-tt supply-split mismatch-split crossings clean
+.PHONY: all tables sizing osc test unit gds layout-plot plots signoff pending trim-tt startup-tt supply-split mismatch-split crossings clean
 
 all: tables
 
@@ -22,6 +22,9 @@ gds:
 
 layout-plot: gds
 	$${PYTHON_EXE:-python3} -m layout.plot doc/layout.png
+
+plots:
+	$(PYTHON) -m thistle.plots build/signoff/rcosc doc
 
 signoff:
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done

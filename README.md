@@ -65,7 +65,8 @@ ff_hot (ff, low R and C, 1.98 V, 85 C); the drift, supply and trim rows run at e
 | stretch: drift at the worst corner | within +-0.5% | -2.52% | unmet |
 | stretch: period jitter, an estimate from .noise | at most 150 ps | 1082 ps | unmet |
 
-The unmet rows and every part not built yet are listed in `signoff/pending`. The design review, with each
+The datasheet, with every row at each corner and the main curves, is `doc/datasheet.md`. The unmet rows and
+every part not built yet are listed in `signoff/pending`. The design review, with each
 finding and the run that covers it, is in `doc/design_review.rst`, and the faults met while the circuit was
 built are in `doc/failures.md`. The oscillator needs no logic: TRIM4 to TRIM0 are static pins, so the project
 has no logic bench or flow.
