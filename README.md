@@ -94,7 +94,9 @@ Pass the tests (the unit tests, the pending list, then `signoff run` on each con
 
     make test
 
-`.ci/run` installs what the project uses and runs `make test`. `make sizing` prints the sizing tables of every
+`make gds` draws the layout of the drawn blocks into build/gds/, `make layout-plot` redraws `doc/layout.png`
+from it, and `make plots` redraws the datasheet's curves from the last sign-off's folders. `.ci/run` installs
+what the project uses and runs `make test`. `make sizing` prints the sizing tables of every
 block, made with ngspice into `build/`. `make trim-tt` and `make startup-tt` run those benches by hand.
 
 ## Layout
