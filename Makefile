@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sizing osc test unit gds layout-plot signoff pending trim-tt startup-tt supply-split mismatch-split crossings clean
+.PHONY: all tables sizing osc model test unit gds layout-plot signoff pending trim-tt startup-tt supply-split mismatch-split crossings clean
 
 all: tables
 
@@ -13,6 +13,16 @@ sizing: tables
 
 osc:
 	signoff sim signoff/rcosc.toml osc --corner tt
+
+# the model alone, from the parameters that the model bench wrote at tt
+model:
+	@mkdir -p build/model
+	iverilog -g2012 -I model/tt -s rcosc_tb -o build/model/rcosc_tb.vvp model/rcosc.sv model/rcosc_tb.sv
+	vvp -n build/model/rcosc_tb.vvp | grep '^code' > build/model/icarus.txt
+	verilator --binary --timing --sched-zero-delay --build-jobs 1 -Imodel/tt --top-module rcosc_tb -Mdir build/model/obj \
+		model/rcosc.sv model/rcosc_tb.sv > build/model/verilator.log
+	build/model/obj/Vrcosc_tb | grep '^code' > build/model/verilator.txt
+	diff build/model/icarus.txt build/model/verilator.txt && cat build/model/icarus.txt
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -266,7 +266,7 @@ def simulate_model(folder, params):
     """The model's frequency per code from Verilator and from Icarus, each built in a folder of its own."""
     sources = [str(ROOT / "model" / "rcosc.sv"), str(ROOT / "model" / "rcosc_tb.sv")]
     steps = {
-        "verilator": [["verilator", "--binary", "--timing", "--build-jobs", "1", "-Wno-fatal", f"-I{params}",
+        "verilator": [["verilator", "--binary", "--timing", "--sched-zero-delay", "--build-jobs", "1", f"-I{params}",
                        "--top-module", "rcosc_tb", "-Mdir", "obj", *sources], ["obj/Vrcosc_tb"]],
         "icarus": [["iverilog", "-g2012", "-I", str(params), "-s", "rcosc_tb", "-o", "rcosc_tb.vvp", *sources],
                    ["vvp", "-n", "rcosc_tb.vvp"]],
