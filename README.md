@@ -61,7 +61,7 @@ ff_hot (ff, low R and C, 1.98 V, 85 C); the drift, supply and trim rows run at e
 | regulator phase margin | at least 45 deg | 73.3 deg | met |
 | regulator line shift | at most 1 mV | 0.66 mV | met |
 | comparator loop phase margin | at least 45 deg | 158.6 deg | met |
-| model against transistors | within 1% | | no model yet, pending |
+| model against transistors | within 1% | 10.49% at tt, code 31 (hand run of the bench, not in the sign-off) | unmet, pending |
 | stretch: drift at the worst corner | within +-0.5% | -2.52% | unmet |
 | stretch: period jitter, an estimate from .noise | at most 150 ps | 1082 ps | unmet |
 
@@ -70,6 +70,17 @@ every part not built yet are listed in `signoff/pending`. The design review, wit
 finding and the run that covers it, is in `doc/design_review.rst`, and the faults met while the circuit was
 built are in `doc/failures.md`. The oscillator needs no logic: TRIM4 to TRIM0 are static pins, so the project
 has no logic bench or flow.
+
+## Model
+
+`model/rcosc.sv` is a real-number SystemVerilog model of the period equation: each half period is the swing
+between the two thresholds (the reference current over the transconductance at each trip) times the capacitor,
+plus the charge injected per trip, over the current of that half, plus the comparator's delays. TRIM4 to TRIM0
+select the per-code parameters, which the model bench (`thistle/model.py`) measures from block runs at its
+corner and writes as `model/CORNER/rcosc_params.svh`. `make model` runs the committed tt set in Icarus and in
+Verilator, which must print the same frequency for every code, and `make test` runs it. The bench's first run at
+tt (30 minutes on two workers) agreed with the transistors within 0.94% for codes 0 to 19 and missed by up to
+10.5% at code 31, so its entry is not yet in `signoff/rcosc.toml`; see `signoff/pending`.
 
 ## Ports
 

@@ -11,7 +11,7 @@ Every figure below names its source. "Extracted core" means that the transconduc
 were simulated from their capacitance-only extraction, and the reference, the regulator, the blank cell, the
 buffer and the integrating capacitor from the schematic, with estimated loads on the wires between blocks. The
 sign-off prints these rows as "on the schematic", because not every block is drawn; the netlists it simulated
-hold the three extractions. No real-number model exists yet, so no figure comes from a model.
+hold the three extractions. No figure on this page comes from the real-number model.
 
 ## Ports
 
@@ -114,5 +114,7 @@ folders of the CI run named above, and the layout plot by `layout/plot.py`.
 
 ## Not yet shown
 
-The real-number model, its agreement with the transistors over all 32 codes, the term-by-term temperature table,
-the Allan-deviation record and the second trim point are not built yet, and are listed in `signoff/pending`.
+A first real-number model (`model/rcosc.sv`) exists, and its bench has run once at tt: codes 0 to 19 agree with
+the transistors within 0.94%, but the highest codes miss by up to 10.5%, so its bench is not yet in the sign-off
+and no figure on this page comes from it. The term-by-term temperature table, the Allan-deviation record and the
+second trim point are not built yet. All of these are listed in `signoff/pending`.
