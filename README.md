@@ -77,7 +77,7 @@ has no logic bench or flow.
 between the two thresholds (the reference current over the transconductance at each trip) times the capacitor,
 plus the charge injected per trip, over the current of that half, plus the comparator's delays. TRIM4 to TRIM0
 select the per-code parameters, which the model bench (`thistle/model.py`) measures from block runs at its
-corner and writes as `model/CORNER/rcosc_params.svh`. `make model` runs the committed tt set in Icarus and in
+corner and writes as `rcosc_params.svh` in its run folder; `model/tt/` holds the set of the bench's run at tt. `make model` runs the committed tt set in Icarus and in
 Verilator, which must print the same frequency for every code, and `make test` runs it. The bench's first run at
 tt (30 minutes on two workers) agreed with the transistors within 0.94% for codes 0 to 19 and missed by up to
 10.5% at code 31, so its entry is not yet in `signoff/rcosc.toml`; see `signoff/pending`.
