@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -22,20 +24,29 @@ def test_threshold_needs_one_crossing():
 
 
 def ramp_record(kick_high, kick_low, delay_high=6e-9, delay_low=3.5e-9):
-    """vc forced up through 0.90 V and down through 0.85 V, ph edges after the given delays, and the source's
-    current with a pulse that removes the given charges 3 ns after each edge."""
-    time = np.arange(0, 400e-9, 0.05e-9)
-    rise, fall = 0.9e6, 0.9e6
-    cross_high = 100e-9
-    turn = cross_high + 60e-9
-    top = 0.90 + rise * (turn - cross_high)
-    cross_low = turn + (top - 0.85) / fall
-    vc = np.where(time < turn, 0.90 + rise * (time - cross_high), top - fall * (time - turn))
-    edge_high, edge_low = cross_high + delay_high, cross_low + delay_low
-    ph = 1.4 * np.clip(np.maximum((time - edge_low) / 0.2e-9 + 0.5, (edge_high - time) / 0.2e-9 + 0.5), 0, 1)
-    current = np.where((time > edge_high) & (time < edge_low), -2.5e-6, 2.5e-6)
-    for edge, charge in ((edge_high, kick_high), (edge_low, kick_low)):
-        pulse = np.exp(-0.5 * ((time - edge - 3e-9) / 0.5e-9) ** 2)
+    """vc forced up through 0.90 V, down through 0.85 V and up again, ph edges after the given delays, and the
+    source's current with pulses that remove the given charges 3 ns after each edge and a tail after it."""
+    time = np.arange(0, 500e-9, 0.05e-9)
+    slope = 0.9e6
+    turns = [(0.0, 0.90 - slope * 100e-9)]
+    crossings = []
+    for target, delay in ((0.90, delay_high), (0.85, delay_low), (0.90, delay_high)):
+        start_time, start_level = turns[-1]
+        cross = start_time + abs(target - start_level) / slope
+        crossings.append(cross + delay)
+        turns.append((cross + delay, target + (slope * delay if target > 0.87 else -slope * delay)))
+    turns.append((time[-1], turns[-1][1] - slope * (time[-1] - turns[-1][0])))
+    vc = np.interp(time, [t for t, _ in turns], [v for _, v in turns])
+    edge_high, edge_low, edge_again = crossings
+    charging = (time < edge_high) | ((time > edge_low) & (time < edge_again))
+    corners = [0.0]
+    for edge in crossings:
+        corners += [edge - 0.1e-9, edge + 0.1e-9]
+    ph = np.interp(time, corners + [time[-1]], [1.4, 1.4, 0, 0, 1.4, 1.4, 0, 0])
+    current = np.where(charging, 2.5e-6, -2.5e-6)
+    for edge, charge in ((edge_high, kick_high), (edge_low, kick_low), (edge_again, kick_high)):
+        pulse = np.exp(-0.5 * ((time - edge - 3e-9) / 0.5e-9) ** 2) + np.where(
+            time > edge, np.exp(-np.clip(time - edge, 0, None) / 10e-9), 0) * 0.5e-9 / 10e-9
         current = current - charge * pulse / np.trapezoid(pulse, time)
     return time, vc, ph, current
 
@@ -127,3 +138,33 @@ def test_echo_lines_are_read_once():
         model.parse_echo("cap_3_h = garbled\n", "cap_3_h")
     with pytest.raises(model.BenchError):
         model.parse_echo("", "cap_3_h")
+
+
+def test_edge_terms_take_the_last_trip_with_its_phase():
+    time, vc, ph, current = ramp_record(3e-15, -2e-15)
+    # without the third edge the lower trip has no phase after it
+    edges = measure.crossings(time, ph, 0.7, "fall")
+    end = np.searchsorted(time, edges[-1] - 5e-9)
+    with pytest.raises(measure.MeasureError):
+        model.edge_terms(time[:end], vc[:end], ph[:end], current[:end], 0.90, 0.85, 1.4)
+    terms = model.edge_terms(time, vc, ph, current, 0.90, 0.85, 1.4)
+    assert terms["delay_high"] == pytest.approx(6e-9, abs=2e-12)
+
+
+def test_capacitance_is_linear_between_its_codes():
+    logs = "".join(f"cap_{code}_{state} = {2.7e-12 + 1e-15 * code + (1e-16 if state == 'h' else -1e-16):.6e}\n"
+                   for code in model.CAP_CODES for state in "hl")
+    caps = model.capacitances(logs)
+    assert sorted(caps) == list(model.CODES)
+    assert caps[7] == pytest.approx(2.7e-12 + 7e-15)
+    with pytest.raises(model.BenchError):
+        model.capacitances(logs.replace("cap_16_h", "cap_15_h"))
+
+
+def test_whole_deck_starts_inside_the_window():
+    block = {"v_high": 0.80, "v_low": 0.76, "cap": 2.77e-12, "i_charge": 2.5e-6, "i_discharge": 2.5e-6}
+    text = model.whole_deck("h.spice", "n.spice", 31, 27.0, 1.8, block)
+    assert ".ic v(xdut.vc)=0.7800" in text and ".ic v(xdut.vc)=0.85" not in text
+    stop = float(re.search(r"(?m)^tran \S+ (\S+)$", text).group(1))
+    period = 2.77e-12 * 0.04 * 2 / 2.5e-6
+    assert measure.SETTLE + (model.PERIODS + 1) * period < stop < measure.SETTLE + 2 * (model.PERIODS + 1) * period

@@ -3,7 +3,8 @@ Verilator and Icarus, and the whole circuit at all 32 codes.
 
 Run by signoff as a command bench (reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_CORNER,
 $SIGNOFF_TEMP, $SIGNOFF_VDD), through a [[bench]] entry named model with cell set to the seven blocks and
-minutes = 30; the entry is not in signoff/rcosc.toml yet, because one corner takes about 30 minutes.
+minutes = 30; the entry is not in signoff/rcosc.toml yet (one corner took 31 CPU-minutes and 16 minutes on
+two workers at tt, see signoff/pending).
 """
 import argparse
 import json
@@ -21,20 +22,29 @@ from thistle import measure, trim
 ROOT = Path(__file__).resolve().parent.parent
 CODES = range(32)
 COARSE = (0.45, 1.35, 0.05)
-# the next code's threshold lies within a trim step (about 8 mV) of the last one
-FINE = (0.016, 0.002)
+# the next code's threshold lies within 12 mV of the last one moved by the last step (a trim step is about
+# 8 mV); a cubic through 4 mV steps finds it within 0.1 uV of one through 2 mV steps
+FINE = (0.012, 0.004)
 CHUNKS = 4
 AC_HZ = 1e6
-# delay and charge runs at these codes only, linear in the code between them, to keep the bench's CPU time down
-DELAY_CODES = (0, 8, 16, 24, 31)
-# the forced ramp starts this far outside the window and runs this long past each threshold
+# the capacitance moves 0.12% from code 0 to 31 at tt, and is linear in the code between these
+CAP_CODES = (0, 16, 31)
+# delay and charge runs at these codes only, linear in the code between them; they step where the top bit
+# turns on, so code 15 is run beside 16
+DELAY_CODES = (0, 8, 15, 16, 24, 31)
+# the forced ramp starts this far below the window and runs this many half periods, each guessed at the
+# swing over the slower slope plus this much
 MARGIN = 0.015
-OVERRUN = 40e-9
-SETTLE = 20e-9
+HALVES = 5
+GUESS = 15e-9
+# whole periods of the whole circuit after measure.SETTLE
+PERIODS = 3
+# the integrator's capacitor, and the width in volts of ph over which its current turns
+INTEGRATOR = 1e-12
+SHARPNESS = 0.02
 STEP = "0.1n"
-# charge windows around each ph edge: baseline before, kick, baseline after
+# baseline window of each phase's steady current, before the edge that ends it
 BEFORE = (-12e-9, -2e-9)
-AFTER = (15e-9, 30e-9)
 
 
 class BenchError(RuntimeError):
@@ -74,7 +84,9 @@ def core(header, netlist, title, capacitor):
 def gm_deck(header, netlist, codes):
     """DC sweeps of vc in both well states, cin held at the comparator's own input level.
 
-    A coarse sweep finds each threshold, and a fine one around it is written for the fit."""
+    A coarse sweep finds the first code's thresholds; each later code's sweep is centred on the last
+    threshold moved by the last step between codes, and is written for the fit. The capacitance is taken
+    at the codes of CAP_CODES only."""
     lines = core(header, netlist, "model: transconductance, currents and capacitance", True)
     lines += [f"et{4 - index} t{4 - index} 0 sup 0 0" for index in range(5)]
     lines += ["vvc vc 0 dc 0.9 ac 1", "vcin cin 0 0.75",
@@ -90,15 +102,21 @@ def gm_deck(header, netlist, codes):
             control += [f"alter eph gain = {ph}", f"alter ephb gain = {phb}"]
             if order == 0:
                 control += [f"dc vvc {start} {stop} {step}", "let excess = i(vmr) - i(vm1)",
-                            "meas dc trip when excess=0 fall=1", f"set trip_{state} = $&trip"]
-            control += [f"let lower = $trip_{state} - {reach}", f"let upper = $trip_{state} + {reach}",
+                            "meas dc trip when excess=0 fall=1", f"set trip_{state} = $&trip",
+                            f"set move_{state} = 0"]
+            control += [f"let lower = $trip_{state} + $move_{state} - {reach}",
+                        f"let upper = $trip_{state} + $move_{state} + {reach}",
                         f"dc vvc $&lower $&upper {fine}",
                         f"wrdata gm_{code}_{state}.dat i(vm1) i(vmr) i(vvc)",
                         "let excess = i(vmr) - i(vm1)",
-                        "meas dc trip when excess=0 fall=1", f"set trip_{state} = $&trip",
-                        f"alter vvc dc = $trip_{state}", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
-                        f"let cap = -imag(i(vvc))/(2*pi*{AC_HZ:g})",
-                        f"echo \"cap_{code}_{state} = $&cap\""]
+                        "meas dc trip when excess=0 fall=1"]
+            if order > 0:
+                control += [f"let move = trip - $trip_{state}", f"set move_{state} = $&move"]
+            control += [f"set trip_{state} = $&trip"]
+            if code in CAP_CODES:
+                control += [f"alter vvc dc = $trip_{state}", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+                            f"let cap = -imag(i(vvc))/(2*pi*{AC_HZ:g})",
+                            f"echo \"cap_{code}_{state} = $&cap\""]
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -128,27 +146,34 @@ def edge_terms(time, vc, ph, current, high, low, rail):
     """Delays and injected charges of the last upper and lower trips of a forced vc ramp.
 
     current is the current that the ramp's source drives into vc. A delay runs from vc's crossing of its
-    static threshold to the edge of ph, and a charge is what the circuit itself puts on vc around that edge
-    beyond the steady currents before and after it."""
+    static threshold to the edge of ph. A charge is what the circuit itself puts on vc from just before
+    that edge to just before the next one, beyond the steady currents of the two phases: the current that
+    the switched source delivers settles for some 40 ns after each edge, most of a half period."""
     time, vc, ph, current = (np.asarray(values, float) for values in (time, vc, ph, current))
     level = rail / 2
     results = {}
-    for name, threshold_level, vc_edge, ph_edge in (("high", high, "rise", "fall"), ("low", low, "fall", "rise")):
+    for name, threshold_level, vc_edge, ph_edge, ph_next in (("high", high, "rise", "fall", "rise"),
+                                                             ("low", low, "fall", "rise", "fall")):
         crossings = measure.crossings(time, vc, threshold_level, vc_edge)
         if crossings.size == 0:
             raise measure.MeasureError(f"vc never crosses the {name} threshold")
-        start = crossings[-1]
         edges = measure.crossings(time, ph, level, ph_edge)
-        edges = edges[edges > start]
-        if edges.size == 0:
+        nexts = measure.crossings(time, ph, level, ph_next)
+        pairs = [(start, edges[edges > start][0]) for start in crossings if np.any(edges > start)]
+        if not pairs:
             raise measure.MeasureError(f"ph has no {ph_edge} edge after the {name} threshold")
-        edge = edges[0]
-        if edge + AFTER[1] > time[-1]:
-            raise measure.MeasureError(f"the record ends before the charge window after the {name} trip")
+        # the last trip with its baseline before it and its next edge, past the next baseline, in the record
+        trips = [(start, edge, nexts[nexts > edge][0]) for start, edge in pairs
+                 if edge + BEFORE[0] >= time[0] and np.any(nexts > edge)]
+        trips = [(start, edge, following) for start, edge, following in trips if following + BEFORE[0] > edge]
+        if not trips:
+            raise measure.MeasureError(f"the record ends before the phase after the {name} trip")
+        start, edge, following = trips[-1]
         before = _mean(time, current, edge + BEFORE[0], edge + BEFORE[1])
-        after = _mean(time, current, edge + AFTER[0], edge + AFTER[1])
-        total = (_mean(time, current, edge + BEFORE[1], edge + AFTER[0]) * (AFTER[0] - BEFORE[1]))
-        steady = before * -BEFORE[1] + after * AFTER[0]
+        after = _mean(time, current, following + BEFORE[0], following + BEFORE[1])
+        first, last = edge + BEFORE[1], following + BEFORE[0]
+        total = _mean(time, current, first, last) * (last - first)
+        steady = before * -BEFORE[1] + after * (last - edge)
         results[f"delay_{name}"] = float(edge - start)
         results[f"kick_{name}"] = float(-(total - steady))
     return results
@@ -170,8 +195,8 @@ def parse_echo(log, name):
         raise BenchError(f"{name} = {found[0]} is not a number") from None
 
 
-def statics(folder, log, code):
-    """Thresholds, currents and capacitance of one code from its sweeps and its ac lines."""
+def statics(folder, code):
+    """Thresholds and currents of one code from its sweeps."""
     values = {}
     for state in ("h", "l"):
         wave = measure.read_wrdata(folder / f"gm_{code}_{state}.dat", ["current_1", "reference", "vc_current"])
@@ -180,39 +205,42 @@ def statics(folder, log, code):
         values[f"v_{state}"] = trip
         values[f"i_ref_{state}"] = float(np.interp(trip, vc, wave["reference"]))
         values[f"i_vc_{state}"] = float(np.interp(trip, vc, wave["vc_current"]))
-        values[f"cap_{state}"] = parse_echo(log, f"cap_{code}_{state}")
     i_ref = (values["i_ref_h"] + values["i_ref_l"]) / 2
     out = {"gm_high": i_ref / values["v_h"], "gm_low": i_ref / values["v_l"], "i_ref": i_ref,
            "i_charge": values["i_vc_h"], "i_discharge": -values["i_vc_l"],
-           "cap": (values["cap_h"] + values["cap_l"]) / 2,
            "v_high": values["v_h"], "v_low": values["v_l"]}
-    if not (out["v_high"] > out["v_low"] > 0 and out["i_charge"] > 0 and out["i_discharge"] > 0 and out["cap"] > 0):
+    if not (out["v_high"] > out["v_low"] > 0 and out["i_charge"] > 0 and out["i_discharge"] > 0):
         raise BenchError(f"code {code}: block quantities out of order {out}")
     return out
 
 
+def capacitances(logs):
+    """Capacitance of every code, the mean of both well states, linear in the code between CAP_CODES."""
+    found = [np.mean([parse_echo(logs, f"cap_{code}_{state}") for state in ("h", "l")]) for code in CAP_CODES]
+    if any(not value > 0 for value in found):
+        raise BenchError(f"capacitances {found} are not positive")
+    return dict(zip(CODES, (float(value) for value in np.interp(list(CODES), CAP_CODES, found))))
+
+
 def delay_deck(header, netlist, code, block):
-    """The comparator, the blank cell and the buffer on the real cin and ph loads, vc forced at the real slopes."""
+    """The comparator, the blank cell and the buffer on the real cin and ph loads, with vc forced by an ideal
+    integrator at the block's slopes that turns at each ph edge, so the comparator sees the real history of vc."""
     rise, fall = block["i_charge"] / block["cap"], block["i_discharge"] / block["cap"]
     high, low = block["v_high"], block["v_low"]
-    top, bottom = high + rise * OVERRUN, low - fall * OVERRUN
-    points = [(0.0, low - MARGIN), (SETTLE, low - MARGIN)]
-    now, level = SETTLE, low - MARGIN
-    for target, slope in ((top, rise), (bottom, fall), (top, rise), (bottom, fall)):
-        now += abs(target - level) / slope
-        level = target
-        points.append((now, level))
-    pwl = " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
+    half = (high - low) / min(rise, fall) + GUESS
+    stop = (high - low + MARGIN) / rise + GUESS + HALVES * half
+    slope = f"{(rise + fall) / 2 * INTEGRATOR:.6e}*tanh((v(ph)-v(vddr)/2)/{SHARPNESS})+{(rise - fall) / 2 * INTEGRATOR:.6e}"
     lines = core(header, netlist, f"model: comparator delays and injected charge at code {code}", False)
     lines += [f".include {trim.CELLS}", "vlogic logic 0 {vdd}"]
     lines += [f"et{4 - index} t{4 - index} 0 sup 0 {bit}" for index, bit in enumerate(bits(code))]
-    lines += [f"vvc vcs 0 pwl({pwl})", "rvc vcs vc 10",
+    lines += [f"bint 0 ramp i={slope}", f"cint ramp 0 {INTEGRATOR:g}", f".ic v(ramp)={low - MARGIN:.6f}",
+              "evc vce 0 ramp 0 1", "vvc vcs vce 0", "rvc vcs vc 10",
               "xcomp vddr 0 cin icmp phr rcosc_comp",
               "xblank vddr 0 phr ph phb rcosc_blank",
               "xbuf vdd 0 ph phb clk rcosc_buf",
               "xff clk 0 0 0 logic logic q sky130_fd_sc_hd__dfxtp_1", "cwire clk 0 20f"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "save v(vc) v(ph) v(vddr) i(vvc)",
-              "option trtol=1", f"tran {STEP} {now:.6e}", "wrdata edges.dat v(vc) v(ph) v(vddr) i(vvc)", ".endc", ".end"]
+              "option trtol=1", f"tran {STEP} {stop:.6e}", "wrdata edges.dat v(vc) v(ph) v(vddr) i(vvc)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -312,26 +340,55 @@ def error_pct(model_hz, transistor_mhz):
     return 100.0 * max(abs(ratio) for ratio in ratios)
 
 
+def whole_deck(header, netlist, code, temp, vdd, block):
+    """The trim bench's whole-circuit deck, with vc started inside the window and a record of PERIODS whole
+    periods after the settling time."""
+    fixture = trim.fixture(code, temp, vdd)
+    if not fixture[-1].startswith(".ic v(xdut.vc)="):
+        raise BenchError("the trim bench's fixture no longer ends with the start of vc")
+    fixture[-1] = f".ic v(xdut.vc)={(block['v_high'] + block['v_low']) / 2:.4f}"
+    period = block["cap"] * (block["v_high"] - block["v_low"]) * (1 / block["i_charge"] + 1 / block["i_discharge"])
+    stop = measure.SETTLE + (PERIODS + 1) * 1.2 * (period + 2 * GUESS)
+    body = [f"trim code {code} at {temp} C and {vdd} V", f".include {header}", f".include {netlist}",
+            f".include {trim.CELLS}", (ROOT / "netlist" / "rcosc.spice").read_text()]
+    body += fixture
+    body += [".control", "set num_threads=1", "set wr_singlescale", "option trtol=1", "save v(clk)",
+             f"tran {trim.STEP} {stop:.4e}", "wrdata clk.dat v(clk)", ".endc", ".end"]
+    return "\n".join(body) + "\n"
+
+
+def whole(folder, text, temp, vdd):
+    """Frequency of the whole circuit in MHz, over the whole periods after the settling time."""
+    run_deck(folder, text, temp)
+    wave = measure.read_wrdata(folder / "clk.dat", ["clk"])
+    skip = measure.settled_skip(wave["time"], wave["clk"], vdd / 2, skip=trim.SKIP)
+    return measure.frequency(wave["time"], wave["clk"], vdd / 2, skip) / 1e6
+
+
 def evaluate(header, netlist, folder, corner, temp, vdd, workers):
     size = 32 // CHUNKS
     chunks = [list(range(start, start + size)) for start in range(0, 32, size)]
     with ThreadPoolExecutor(workers) as pool:
         sweeps = [pool.submit(run_deck, folder / f"gm{index}", gm_deck(header, netlist, chunk), temp)
                   for index, chunk in enumerate(chunks)]
-        whole = {code: pool.submit(trim.simulate, (header, netlist, folder / "whole" / f"c{code}", code, temp, vdd))
-                 for code in CODES}
         blocks = {}
+        logs = ""
         for index, (chunk, sweep) in enumerate(zip(chunks, sweeps)):
-            log = sweep.result()
+            logs += sweep.result()
             for code in chunk:
-                blocks[code] = statics(folder / f"gm{index}", log, code)
+                blocks[code] = statics(folder / f"gm{index}", code)
+        for code, cap in capacitances(logs).items():
+            blocks[code]["cap"] = cap
         runs = {code: pool.submit(run_deck, folder / f"edges{code}", delay_deck(header, netlist, code, blocks[code]),
                                   temp) for code in DELAY_CODES}
+        wholes = {code: pool.submit(whole, folder / "whole" / f"c{code}",
+                                    whole_deck(header, netlist, code, temp, vdd, blocks[code]), temp, vdd)
+                  for code in CODES}
         edges = {}
         for code, run in runs.items():
             run.result()
             edges[code] = dynamics(folder / f"edges{code}", blocks[code])
-        transistor_mhz = {code: future.result() for code, future in whole.items()}
+        transistor_mhz = {code: future.result() for code, future in wholes.items()}
 
     table = parameters(blocks, edges)
     params = folder / "params"
