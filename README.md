@@ -61,7 +61,7 @@ ff_hot (ff, low R and C, 1.98 V, 85 C); the drift, supply and trim rows run at e
 | regulator phase margin | at least 45 deg | 73.3 deg | met |
 | regulator line shift | at most 1 mV | 0.66 mV | met |
 | comparator loop phase margin | at least 45 deg | 158.6 deg | met |
-| model against transistors | within 1% | 10.49% at tt, code 31 (hand run of the bench, not in the sign-off) | unmet, pending |
+| model against transistors | within 1% | 0.78% at tt, 0.94% at ss_cold, ff_hot not run (hand runs of the bench, not in the sign-off) | pending |
 | stretch: drift at the worst corner | within +-0.5% | -2.52% | unmet |
 | stretch: period jitter, an estimate from .noise | at most 150 ps | 1082 ps | unmet |
 
@@ -78,9 +78,11 @@ between the two thresholds (the reference current over the transconductance at e
 plus the charge injected per trip, over the current of that half, plus the comparator's delays. TRIM4 to TRIM0
 select the per-code parameters, which the model bench (`thistle/model.py`) measures from block runs at its
 corner and writes as `rcosc_params.svh` in its run folder; `model/tt/` holds the set of the bench's run at tt. `make model` runs the committed tt set in Icarus and in
-Verilator, which must print the same frequency for every code, and `make test` runs it. The bench's first run at
-tt (30 minutes on two workers) agreed with the transistors within 0.94% for codes 0 to 19 and missed by up to
-10.5% at code 31, so its entry is not yet in `signoff/rcosc.toml`; see `signoff/pending`.
+Verilator, which must print the same frequency for every code, and `make test` runs it. Run by hand under
+`signoff sim` with its entry in a scratch copy of the configuration, the bench agreed with the transistors
+within 0.78% over all 32 codes at tt and 0.94% at ss_cold, in both simulators; ff_hot was not run. One corner
+takes about 29 CPU-minutes and 15 minutes on two workers, which the sign-off's 30 minutes cannot hold beside the
+other benches, so its entry is not yet in `signoff/rcosc.toml`; see `signoff/pending`.
 
 ## Ports
 

@@ -114,7 +114,7 @@ folders of the CI run named above, and the layout plot by `layout/plot.py`.
 
 ## Not yet shown
 
-A first real-number model (`model/rcosc.sv`) exists, and its bench has run once at tt: codes 0 to 19 agree with
-the transistors within 0.94%, but the highest codes miss by up to 10.5%, so its bench is not yet in the sign-off
-and no figure on this page comes from it. The term-by-term temperature table, the Allan-deviation record and the
-second trim point are not built yet. All of these are listed in `signoff/pending`.
+A real-number model (`model/rcosc.sv`) exists. Its bench, run by hand, agreed with the transistors within
+0.78% over all 32 codes at tt and 0.94% at ss_cold, but it is not yet in the sign-off because of its run time,
+and ff_hot was not run, so no figure on this page comes from it. The term-by-term temperature table, the
+Allan-deviation record and the second trim point are not built yet. All of these are listed in `signoff/pending`.
