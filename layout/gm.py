@@ -2,7 +2,7 @@ import math
 
 import gdstk
 
-from .draw import DIFF, MCON, MET1, MET2, MET3, NWELL, generate, label, rect
+from .draw import DIFF, MCON, MET1, MET2, MET3, NWELL, VIA1, VIA1_PAD, VIA2, VIA2_PAD, generate, label, rect
 
 NFET, NFET_LVT = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"
 PFET, PFET_LVT = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"
@@ -78,19 +78,18 @@ class Sheet:
         rect(self.cell, layer, *box)
         self.shapes.append((layer, net, box))
 
-    def via1(self, net, x, y, cut=True):
-        x, y = snap(x), snap(y)
-        self.put(MET1, net, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-        self.put(MET2, net, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    def via(self, net, x, y, lower, upper, hole, pad, size, cut=True):
+        x, y, half = snap(x), snap(y), pad / 2
+        self.put(lower, net, x - half, y - half, x + half, y + half)
+        self.put(upper, net, x - half, y - half, x + half, y + half)
         if cut:
-            rect(self.cell, (68, 44), x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+            rect(self.cell, hole, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via1(self, net, x, y, cut=True):
+        self.via(net, x, y, MET1, MET2, VIA1, VIA1_PAD, 0.15, cut)
 
     def via2(self, net, x, y, cut=True):
-        x, y = snap(x), snap(y)
-        self.put(MET2, net, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-        self.put(MET3, net, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-        if cut:
-            rect(self.cell, (69, 44), x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.via(net, x, y, MET2, MET3, VIA2, VIA2_PAD, 0.2, cut)
 
     def place(self, device, x, y, terminals=(), turn=False):
         """Device with its origin at (x, y), turned a quarter clockwise if asked; terminals are (box about the

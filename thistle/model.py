@@ -47,8 +47,8 @@ STEP = "0.1n"
 BEFORE = (-12e-9, -2e-9)
 
 
-class BenchError(RuntimeError):
-    pass
+BenchError = trim.BenchError
+run_deck = trim.run_deck
 
 
 def top_loads():
@@ -251,20 +251,6 @@ def dynamics(folder, block):
     return edge_terms(wave["time"], wave["vc"], wave["ph"], -wave["source"], block["v_high"], block["v_low"], rail)
 
 
-def run_deck(folder, text, temp):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?im)^(error|fatal)", log):
-        raise BenchError(f"ngspice failed in {folder}")
-    used = re.findall(r"Doing analysis at TEMP = ([-\d.]+)", log)
-    if not used or any(abs(float(value) - temp) > 1e-6 for value in used):
-        raise BenchError(f"{folder}: the run did not use {temp} C (log says {used})")
-    return log
-
-
 QUANTITIES = ("gm_high", "gm_low", "i_ref", "i_charge", "i_discharge", "cap", "q_high", "q_low",
               "delay_high", "delay_low")
 
@@ -420,7 +406,7 @@ def main(argv=None):
         return 2
     try:
         figures, record = evaluate(header, netlist, folder, corner, temp, vdd, args.workers)
-    except (BenchError, trim.BenchError, measure.MeasureError, subprocess.TimeoutExpired) as error:
+    except (BenchError, measure.MeasureError, subprocess.TimeoutExpired) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     (folder / "model.json").write_text(json.dumps(record, indent=1))

@@ -33,6 +33,15 @@ def chosen_code(record):
     return code
 
 
+def finish(figure, axes, xlabel, ylabel, path, **legend):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.legend(**({"fontsize": 8} | legend))
+    axes.grid(True, lw=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+
+
 def temperature(records, out):
     figure, axes = plt.subplots(figsize=(5, 3.4))
     for corner, record in records.items():
@@ -41,12 +50,7 @@ def temperature(records, out):
         axes.plot([t for t, _ in temps], [100 * (f / reference - 1) for _, f in temps], STYLE[corner],
                   label=f"{corner}, code {chosen_code(record)}")
     axes.axhspan(-1, 1, color="0.9", zorder=0)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("frequency from 27 C (%)")
-    axes.legend(fontsize=8)
-    axes.grid(True, lw=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "drift.png", dpi=110)
+    finish(figure, axes, "temperature (C)", "frequency from 27 C (%)", out / "drift.png")
 
 
 def supply(records, out):
@@ -58,12 +62,7 @@ def supply(records, out):
             reference = dict(points)[1.8]
             axes.plot([v for v, _ in points], [100 * (f / reference - 1) for _, f in points],
                       STYLE[corner][0] + marker, marker="o", ms=3, label=f"{corner}, {temp} C")
-    axes.set_xlabel("VDD (V)")
-    axes.set_ylabel("frequency from 1.8 V (%)")
-    axes.legend(fontsize=6, ncol=3)
-    axes.grid(True, lw=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "supply.png", dpi=110)
+    finish(figure, axes, "VDD (V)", "frequency from 1.8 V (%)", out / "supply.png", fontsize=6, ncol=3)
 
 
 def codes(records, out):
@@ -72,12 +71,7 @@ def codes(records, out):
         points = sorted((int(code), value) for code, value in record["codes_mhz"].items())
         axes.plot([c for c, _ in points], [f for _, f in points], STYLE[corner], label=corner)
     axes.axhline(8.0, color="0.5", lw=0.6)
-    axes.set_xlabel("trim code")
-    axes.set_ylabel("frequency at 27 C, 1.8 V (MHz)")
-    axes.legend(fontsize=8)
-    axes.grid(True, lw=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "codes.png", dpi=110)
+    finish(figure, axes, "trim code", "frequency at 27 C, 1.8 V (MHz)", out / "codes.png")
 
 
 def startup(run, out):
@@ -89,12 +83,8 @@ def startup(run, out):
         rises = measure.crossings(wave["time"], wave["clk"], level, "rise")
         axes.plot(1e6 * rises[1:], 1e-6 / (rises[1:] - rises[:-1]), STYLE[corner][0] + "-", lw=0.8, label=corner)
     axes.axvline(10, color="0.5", lw=0.6)
-    axes.set_xlabel("time from the start of the supply ramp (us)")
-    axes.set_ylabel("frequency of each period (MHz)")
-    axes.legend(fontsize=8)
-    axes.grid(True, lw=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "startup.png", dpi=110)
+    finish(figure, axes, "time from the start of the supply ramp (us)", "frequency of each period (MHz)",
+           out / "startup.png")
 
 
 def main(argv=None):

@@ -6,7 +6,6 @@ $SIGNOFF_TEMP), or by hand:
 """
 import argparse
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -55,16 +54,7 @@ def deck(header, netlist, temp, vdd, ramped):
 
 def simulate(job):
     header, netlist, folder, temp, vdd, ramped = job
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(header, netlist, temp, vdd, ramped))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?im)^(error|fatal)", log):
-        raise trim.BenchError(f"ngspice failed in {folder}")
-    used = re.findall(r"Doing analysis at TEMP = ([-\d.]+)", log)
-    if not used or any(abs(float(value) - temp) > 1e-6 for value in used):
-        raise trim.BenchError(f"{folder}: the run did not use {temp} C (log says {used})")
+    trim.run_deck(folder, deck(header, netlist, temp, vdd, ramped), temp)
     return measure.read_wrdata(folder / "clk.dat", ["clk"])
 
 

@@ -60,10 +60,10 @@ def deck(header, netlist, code, temp, vdd):
     return "\n".join(body) + "\n"
 
 
-def simulate(job):
-    header, netlist, folder, code, temp, vdd = job
+def run_deck(folder, text, temp):
+    """Run one deck in its own folder; fail on an ngspice error or a run at another temperature."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(header, netlist, code, temp, vdd))
+    (folder / "run.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
@@ -72,6 +72,12 @@ def simulate(job):
     used = re.findall(r"Doing analysis at TEMP = ([-\d.]+)", log)
     if not used or any(abs(float(value) - temp) > 1e-6 for value in used):
         raise BenchError(f"{folder}: the run did not use {temp} C (log says {used})")
+    return log
+
+
+def simulate(job):
+    header, netlist, folder, code, temp, vdd = job
+    run_deck(folder, deck(header, netlist, code, temp, vdd), temp)
     wave = measure.read_wrdata(folder / "clk.dat", ["clk"])
     skip = measure.settled_skip(wave["time"], wave["clk"], vdd / 2, skip=SKIP)
     return measure.frequency(wave["time"], wave["clk"], vdd / 2, skip) / 1e6
