@@ -25,7 +25,7 @@ model:
 	diff build/model/icarus.txt build/model/verilator.txt && cat build/model/icarus.txt
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 gds:
 	$(PYTHON) -m layout.draw

@@ -1,0 +1,121 @@
+"""Loop gain and phase margin from a double injection across a loop's break resistor.
+
+    python3 -m thistle.loop comp_loop|reg   (reads $SIGNOFF_DIR)
+"""
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from thistle.measure import MeasureError
+
+
+def read_ac(path, names):
+    """Complex columns of an ngspice wrdata file of an ac plot written with wr_singlescale."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            rows.append([float(word) for word in line.split()])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
+    if len(rows) < 2 or any(len(row) != 1 + 2 * len(names) for row in rows):
+        raise MeasureError(f"{path}: expected two rows or more of {1 + 2 * len(names)} columns")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds a value that is not finite")
+    out = {"frequency": data[:, 0]}
+    if out["frequency"][0] <= 0 or np.any(np.diff(out["frequency"]) <= 0):
+        raise MeasureError(f"{path}: frequency is not positive and increasing")
+    for index, name in enumerate(names):
+        out[name] = data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index]
+    return out
+
+
+def return_ratio(series, shunt):
+    """Loop gain by Middlebrook's double injection at the forward end of a break resistor.
+
+    `series` holds the voltages at the break's forward node and return node with 1 A injected across
+    the resistor toward the forward node, and `shunt` the same with 1 A injected into the forward node."""
+    if not np.array_equal(series["frequency"], shunt["frequency"]):
+        raise MeasureError("the series and shunt runs have different frequencies")
+    resistance = np.real(series["forward"][0] - series["back"][0])
+    if not resistance > 0:
+        raise MeasureError("the break resistor reads no resistance")
+    voltage = -(series["forward"] - resistance) / series["forward"]
+    back = (shunt["forward"] - shunt["back"]) / resistance
+    current = -back / (1 - back)
+    return (voltage * current - 1) / (voltage + current + 2)
+
+
+def stability(frequency, loop, min_gain=1.0):
+    """Low-frequency gain in dB, unity-gain frequency and phase margin of a loop gain.
+
+    The phase is followed continuously from the lowest frequency, where a negative-feedback loop sits near
+    zero. Where the magnitude crosses one more than once, the smallest margin is returned, with its frequency."""
+    frequency = np.asarray(frequency, float)
+    loop = np.asarray(loop, complex)
+    if frequency.shape != loop.shape or frequency.size < 2:
+        raise MeasureError("frequency and loop gain must be equal arrays of two or more points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop))):
+        raise MeasureError("the loop gain holds a value that is not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency is not positive and increasing")
+    magnitude = np.abs(loop)
+    if not magnitude[0] >= min_gain:
+        raise MeasureError(f"loop gain {magnitude[0]:.4g} at the lowest frequency, below {min_gain:g}")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if abs(phase[0]) >= 90:
+        raise MeasureError(f"loop phase {phase[0]:.1f} deg at the lowest frequency: the feedback is not negative")
+
+    log_magnitude = np.log(magnitude)
+    log_frequency = np.log(frequency)
+    found = []
+    for index in np.nonzero((log_magnitude[:-1] >= 0) != (log_magnitude[1:] >= 0))[0]:
+        weight = log_magnitude[index] / (log_magnitude[index] - log_magnitude[index + 1])
+        unity = math.exp(log_frequency[index] + weight * (log_frequency[index + 1] - log_frequency[index]))
+        cross = phase[index] + weight * (phase[index + 1] - phase[index])
+        found.append((180.0 - abs(cross), unity))
+    if not found:
+        raise MeasureError(f"the loop gain does not fall to one by {frequency[-1]:.4g} Hz")
+    margin, unity = min(found)
+    return {"dc_gain_db": 20 * math.log10(magnitude[0]), "unity_hz": unity, "phase_margin_deg": margin}
+
+
+# each bench writes its series and shunt runs as wrdata files of the forward and return nodes; min_gain
+# refuses an operating point on a dead rail or in the wrong state, whose loop has no gain to speak of
+BENCHES = {"comp_loop": 3.0, "reg": 10.0}
+
+
+def bench(folder, name, min_gain):
+    series = read_ac(Path(folder) / f"{name}_series.dat", ["forward", "back"])
+    shunt = read_ac(Path(folder) / f"{name}_shunt.dat", ["forward", "back"])
+    return stability(series["frequency"], return_ratio(series, shunt), min_gain)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m thistle.loop {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        figures = bench(folder, argv[0], BENCHES[argv[0]])
+    except MeasureError as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
