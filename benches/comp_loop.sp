@@ -38,9 +38,15 @@ rhold hold xdut.vc 1k
 iseries xdut.xcomp.fb xdut.cin dc 0 ac 0
 ishunt 0 xdut.cin dc 0 ac 0
 
+* replica of xrfc fed 1 A, for the series voltage: the kit's res_high_po has no voltage coefficient, so
+* at the same corner and temperature it reads the segment's own resistance
+xreplica replica 0 0 sky130_fd_pr__res_high_po w=0.35 l=2.7
+ireplica 0 replica dc 0 ac 1
+
 .control
 set num_threads=1
-save xdut.cin xdut.xcomp.fb xdut.xcomp.x xdut.ph xdut.vddr
+set wr_singlescale
+save xdut.cin xdut.xcomp.fb xdut.xcomp.x xdut.ph xdut.vddr replica
 
 * upper trip by bisection on the state that the operating point lands in: below the trip the nodesets give
 * the charging state (ph high), above it only the discharging state solves; a dc sweep is not used, because
@@ -78,51 +84,19 @@ print ph_op x_minus_cin_mv cin_op
 let state_low = ph_op lt half
 set state_low = "$&state_low"
 
-alter @iseries[acmag] = 1
-ac dec 20 1k 10g
-let vgj = v(xdut.cin)
-let vdj = v(xdut.xcomp.fb)
-set jplot = $curplot
-alter @iseries[acmag] = 0
-alter @ishunt[acmag] = 1
-ac dec 20 1k 10g
-alter @ishunt[acmag] = 0
-let rbreak = real({$jplot}.vgj[0] - {$jplot}.vdj[0])
-let tv = -({$jplot}.vgj - rbreak) / {$jplot}.vgj
-let iy = (v(xdut.cin) - v(xdut.xcomp.fb)) / rbreak
-let ti = -iy / (1 - iy)
-let loop = (tv * ti - 1) / (tv + ti + 2)
-let mag = abs(loop)
-let phase = 180 / pi * cph(loop)
-let phase = phase - 360 * floor(phase[0] / 360 + 0.5)
-let f = real(frequency)
-let unity = -1
-let margin = -1
-let index = 1
-while index < length(f)
-  if unity < 0
-    if mag[index] < 1 & mag[index - 1] >= 1
-      let weight = ln(mag[index - 1]) / (ln(mag[index - 1]) - ln(mag[index]))
-      let unity = exp(ln(f[index - 1]) + weight * (ln(f[index]) - ln(f[index - 1])))
-      let cross = phase[index - 1] + weight * (phase[index] - phase[index - 1])
-      let cross = cross - 360 * floor(cross / 360 + 0.5)
-      * distance of the phase at unity gain from -180 degrees, on whichever side; the feedback resistor's
-      * distributed capacitance gives the loop a lead above 1 MHz, so the phase there can be above zero
-      let margin = 180 - abs(cross)
-    end
-  end
-  let index = index + 1
+echo "vc held at $hold V, upper trip $vrh V"
+
+* a loop in the wrong state has no margin to give, so its runs are not written
+if $state_low > 0
+  echo "operating point 3 mV below the trip is not in the charging state: no loop runs written"
+else
+  alter @iseries[acmag] = 1
+  ac dec 20 1k 10g
+  wrdata comp_loop_series.dat v(xdut.cin) v(xdut.xcomp.fb) v(replica)
+  alter @iseries[acmag] = 0
+  alter @ishunt[acmag] = 1
+  ac dec 20 1k 10g
+  wrdata comp_loop_shunt.dat v(xdut.cin) v(xdut.xcomp.fb)
 end
-let dc_gain_db = 20 * log10(mag[0])
-echo "vc held at $hold V (trip $vrh V): r_break $&rbreak ohm, loop gain at 1 kHz $&dc_gain_db dB, unity $&unity Hz, margin $&margin deg"
-* a loop without gain, or an operating point in the wrong state, has no margin to give
-if unity < 0 | mag[0] < 3 | $state_low > 0
-  let margin = -1
-end
-let phase_margin_deg = margin
-let unity_hz = unity
-print phase_margin_deg
-print unity_hz
-print dc_gain_db
 .endc
 .end

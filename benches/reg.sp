@@ -37,9 +37,14 @@ rhold hold xdut.vc 1k
 iseries xdut.xreg.fb xdut.xreg.sense dc 0 ac 0
 ishunt 0 xdut.xreg.sense dc 0 ac 0
 
+* replica of xrg1 fed 1 A, which reads the gate resistor's own value at the corner and temperature
+xreplica replica 0 0 sky130_fd_pr__res_high_po w=0.35 l=9.07
+ireplica 0 replica dc 0 ac 1
+
 .control
 set num_threads=1
-save xdut.vddr vdd xdut.xreg.fb xdut.xreg.sense vsup#branch
+set wr_singlescale
+save xdut.vddr vdd xdut.xreg.fb xdut.xreg.sense vsup#branch replica
 
 * rail at the corner's supply
 op
@@ -49,58 +54,14 @@ set vddr_op = "$&vddr_v"
 
 * loop gain with vc held low; with vc held high the operating point can land on a dead rail at
 * ss, -40 C (a false solution: the start-up transient below reaches the regulated rail in that state)
-set margin_worst = 1000
-set unity_worst = 0
-foreach hold 0.5
-  alter vhold dc = $hold
-  alter @iseries[acmag] = 1
-  ac dec 20 1m 1g
-  let vgj = v(xdut.xreg.sense)
-  let vdj = v(xdut.xreg.fb)
-  set jplot = $curplot
-  alter @iseries[acmag] = 0
-  alter @ishunt[acmag] = 1
-  ac dec 20 1m 1g
-  alter @ishunt[acmag] = 0
-  let rgate = real({$jplot}.vgj[0] - {$jplot}.vdj[0])
-  let tv = -({$jplot}.vgj - rgate) / {$jplot}.vgj
-  let iy = (v(xdut.xreg.sense) - v(xdut.xreg.fb)) / rgate
-  let ti = -iy / (1 - iy)
-  let loop = (tv * ti - 1) / (tv + ti + 2)
-  let mag = abs(loop)
-  let phase = 180 / pi * cph(loop)
-  let phase = phase - 360 * floor(phase[0] / 360 + 0.5)
-  let phase_dc = phase[0]
-  let f = real(frequency)
-  let unity = -1
-  let margin = -1
-  let index = 1
-  while index < length(f)
-    if unity < 0
-      if mag[index] < 1 & mag[index - 1] >= 1
-        let weight = ln(mag[index - 1]) / (ln(mag[index - 1]) - ln(mag[index]))
-        let unity = exp(ln(f[index - 1]) + weight * (ln(f[index]) - ln(f[index - 1])))
-        let margin = 180 + phase[index - 1] + weight * (phase[index] - phase[index - 1])
-      end
-    end
-    let index = index + 1
-  end
-  let dc_gain_db = 20 * log10(mag[0])
-  echo "vc held at $hold V: r_gate $&rgate ohm, loop gain at 1 mHz $&dc_gain_db dB, phase $&phase_dc deg, unity $&unity Hz, margin $&margin deg"
-  * a loop without gain at DC has no margin to give
-  if unity > 0 & mag[0] > 10
-    if margin < $margin_worst
-      set margin_worst = "$&margin"
-      set unity_worst = "$&unity"
-    end
-  else
-    set margin_worst = -1
-  end
-end
-let phase_margin_deg = $margin_worst
-let unity_hz = $unity_worst
-print phase_margin_deg
-print unity_hz
+alter @iseries[acmag] = 1
+ac dec 20 1m 1g
+wrdata reg_series.dat v(xdut.xreg.sense) v(xdut.xreg.fb) v(replica)
+alter @iseries[acmag] = 0
+alter @ishunt[acmag] = 1
+ac dec 20 1m 1g
+wrdata reg_shunt.dat v(xdut.xreg.sense) v(xdut.xreg.fb)
+alter @ishunt[acmag] = 0
 
 * start-up from zero with the supply ramp, in both comparator states
 set start_worst = 0

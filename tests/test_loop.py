@@ -29,18 +29,14 @@ def known_loop(tmp_path_factory):
     return folder
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the stability benches' formula takes the current ratio "
-                   "with the wrong sign and the break resistance from the voltage across it at the lowest frequency")
 def test_double_injection_gives_the_exact_return_ratio(known_loop):
-    series = loop.read_ac(known_loop / "known_loop_series.dat", ["forward", "back"])
+    series = loop.read_ac(known_loop / "known_loop_series.dat", ["forward", "back", "replica"])
     shunt = loop.read_ac(known_loop / "known_loop_shunt.dat", ["forward", "back"])
     exact = known_return_ratio(series["frequency"])
-    measured = loop.return_ratio(series, shunt)
+    measured = loop.return_ratio(series, shunt, 3e3)
     assert np.max(np.abs(measured / exact - 1)) < 1e-4
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the stability benches' formula takes the current ratio "
-                   "with the wrong sign and the break resistance from the voltage across it at the lowest frequency")
 def test_margin_of_the_known_loop(known_loop):
     figures = loop.bench(known_loop, "known_loop", 1.0)
     assert 10 ** (figures["dc_gain_db"] / 20) == pytest.approx(7.1426, rel=1e-4)

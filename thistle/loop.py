@@ -38,19 +38,20 @@ def read_ac(path, names):
     return out
 
 
-def return_ratio(series, shunt):
+def return_ratio(series, shunt, resistance):
     """Loop gain by Middlebrook's double injection at the forward end of a break resistor.
 
     `series` holds the voltages at the break's forward node and return node with 1 A injected across
-    the resistor toward the forward node, and `shunt` the same with 1 A injected into the forward node."""
+    the resistor toward the forward node, and `shunt` the same with 1 A injected into the forward node.
+    Across the resistor that current is a series source of 1 A times its resistance, so `resistance` must
+    be the resistor's own; the voltage across it also carries the current that the rest of the loop draws."""
     if not np.array_equal(series["frequency"], shunt["frequency"]):
         raise MeasureError("the series and shunt runs have different frequencies")
-    resistance = np.real(series["forward"][0] - series["back"][0])
     if not resistance > 0:
-        raise MeasureError("the break resistor reads no resistance")
+        raise MeasureError(f"break resistance {resistance!r} is not positive")
     voltage = -(series["forward"] - resistance) / series["forward"]
     back = (shunt["forward"] - shunt["back"]) / resistance
-    current = -back / (1 - back)
+    current = back / (1 - back)
     return (voltage * current - 1) / (voltage + current + 2)
 
 
@@ -88,15 +89,19 @@ def stability(frequency, loop, min_gain=1.0):
     return {"dc_gain_db": 20 * math.log10(magnitude[0]), "unity_hz": unity, "phase_margin_deg": margin}
 
 
-# each bench writes its series and shunt runs as wrdata files of the forward and return nodes; min_gain
-# refuses an operating point on a dead rail or in the wrong state, whose loop has no gain to speak of
+# each bench writes its series run (the forward and return nodes, and a replica of the break resistor fed
+# 1 A) and its shunt run; min_gain refuses an operating point on a dead rail, whose loop has no gain
 BENCHES = {"comp_loop": 3.0, "reg": 10.0}
 
 
 def bench(folder, name, min_gain):
-    series = read_ac(Path(folder) / f"{name}_series.dat", ["forward", "back"])
+    series = read_ac(Path(folder) / f"{name}_series.dat", ["forward", "back", "replica"])
     shunt = read_ac(Path(folder) / f"{name}_shunt.dat", ["forward", "back"])
-    return stability(series["frequency"], return_ratio(series, shunt), min_gain)
+    replica = series["replica"][0]
+    if not abs(replica.imag) < 1e-3 * abs(replica.real):
+        raise MeasureError(f"the break replica reads {replica:.4g} ohm at the lowest frequency, not a resistance")
+    loop = return_ratio(series, shunt, replica.real)
+    return stability(series["frequency"], loop, min_gain)
 
 
 def main(argv=None):

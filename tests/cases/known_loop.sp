@@ -11,6 +11,8 @@ c2 b 0 1n
 * probes as in the stability benches: b is the forward node, a the return node
 iseries a b dc 0 ac 0
 ishunt 0 b dc 0 ac 0
+rreplica replica 0 3k
+ireplica 0 replica dc 0 ac 1
 
 .control
 set num_threads=1
@@ -18,7 +20,7 @@ set wr_singlescale
 op
 alter @iseries[acmag] = 1
 ac dec 20 1k 100meg
-wrdata known_loop_series.dat v(b) v(a)
+wrdata known_loop_series.dat v(b) v(a) v(replica)
 alter @iseries[acmag] = 0
 alter @ishunt[acmag] = 1
 ac dec 20 1k 100meg
