@@ -304,10 +304,8 @@ the specification, the plan and a description of the changes, working by hand ca
      - A stability bench: a 3 kOhm break resistor between the feedback resistor and CIN, double injection
        across it, VC held 3 mV below the upper trip in the charging state, the whole oscillator as the load.
      - ``benches/comp_loop.sp``; project row ``comp_loop_stability`` (at least 45 degrees)
-     - The hand estimate did not hold: 150.4 degrees at tt, 142.7 at ss_cold and 176.2 at ff_hot, unity
-       gain 33 to 45 MHz, 42 to 44 dB at 1 kHz (hand runs of the bench of c53b5da and 6237f74 under the sign-off's ngspice
-       settings). The feedback resistor's
-       distributed capacitance gives the loop a phase lead above 1 MHz. The sign-off figures are in the README.
+     - Open. 41.3 degrees at tt, 38.5 at ss_cold and 46.5 at ff_hot, unity gain 28 to 36 MHz, 27 dB at
+       1 kHz (``signoff sim`` of 7d3237f, extracted core). The row stands in ``signoff/pending``; the loop is unchanged.
    * - B4
      - The CLK output devices overlapped on both edges (pull-up from one latch node, pull-down from the
        other), so the output crowbarred near mid-rail for 0.3 to 0.6 ns an edge.
@@ -322,7 +320,8 @@ the specification, the plan and a description of the changes, working by hand ca
      - low
      - The rail's drift enters the comparator delay term of the drift.
      - reg bench (``phase_margin_deg``, ``line_mv``)
-     - Phase margin 73 to 78 degrees, line shift 0.55 to 0.66 mV (hand runs, working tree after 6e8e273).
+     - Phase margin 72.4 to 77.0 degrees (``signoff sim`` of 7d3237f, extracted core), line shift 0.55 to 0.66 mV (hand
+       runs, working tree after 6e8e273).
 
 Review of the ramp's cascode change and its booster
 ---------------------------------------------------

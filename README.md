@@ -6,7 +6,8 @@ must then hold its frequency within 1% from -40 to 85 C on a 1.62 to 1.98 V supp
 analog IP, written as hand-made ngspice subcircuits on the kit's devices. This is revision 2 of the circuit:
 the comparator, the blank cell and the switch logic run from a regulated rail, the currents come from one
 matched, cascoded array, and the comparator has a transimpedance input. It works at every corner,
-but the drift, supply and mismatch rows are not met yet (see the results below and `signoff/pending`). The
+but the drift, supply and mismatch rows are not met yet, and the comparator loop's phase margin is under the
+project's own 45 degrees at tt and ss_cold (see the results below and `signoff/pending`). The
 transconductor, the comparator and the ramp are drawn, and every bench simulates them from their extraction.
 
 The circuit is a current-controlled relaxation oscillator. A capacitor is charged and discharged by equal
@@ -42,7 +43,8 @@ simulated from their extracted layout, and the other blocks from the schematic; 
 `signoff/rcosc.toml` ended SIGNOFF OPEN, with every failure on the pending list, and the three block
 configurations ended SIGNOFF PASS. Corners are tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C) and
 ff_hot (ff, low R and C, 1.98 V, 85 C); the drift, supply and trim rows run at each process corner from 27 C and
-1.8 V. The table gives the worst corner's figure, as the sign-off prints it.
+1.8 V. The table gives the worst corner's figure, as the sign-off prints it. The regulator and comparator
+loop rows come instead from `signoff sim` of commit 7d3237f at the three corners, on the same extracted core.
 
 | row | limit | worst figure | status |
 |---|---|---|---|
@@ -58,9 +60,9 @@ ff_hot (ff, low R and C, 1.98 V, 85 C); the drift, supply and trim rows run at e
 | frequency at code 16 | 7.6 to 8.4 MHz at tt, 5.6 to 10.4 MHz | 7.632 MHz at tt, 6.033 MHz worst | met |
 | reference loop gain | at most 0.8 | 0.292 | met |
 | reference start from zero current | at most 5 us | 1.26 us | met |
-| regulator phase margin | at least 45 deg | 73.3 deg | met |
+| regulator phase margin | at least 45 deg | 72.4 deg at ff_hot | met |
 | regulator line shift | at most 1 mV | 0.66 mV | met |
-| comparator loop phase margin | at least 45 deg | 158.6 deg | met |
+| comparator loop phase margin | at least 45 deg | 38.5 deg at ss_cold (values 38.5 to 46.5 deg) | unmet, pending |
 | model against transistors | within 1% | 0.78% at tt, 0.94% at ss_cold, ff_hot not run (hand runs of the bench, not in the sign-off) | pending |
 | stretch: drift at the worst corner | within +-0.5% | -2.52% | unmet |
 | stretch: period jitter, an estimate from .noise | at most 150 ps | 1082 ps | unmet |

@@ -35,7 +35,8 @@ hold the three extractions. No figure on this page comes from the real-number mo
 
 Extracted core, CI run of 28dcad2 (2026-12-24). Corners are tt (1.8 V, 27 C), ss_cold (slow devices, high R
 and C, 1.62 V, -40 C) and ff_hot (fast devices, low R and C, 1.98 V, 85 C). The drift, supply and trim figures
-are taken at each process corner from its trim at 27 C and 1.8 V.
+are taken at each process corner from its trim at 27 C and 1.8 V. The regulator and comparator loop rows come
+from `signoff sim` of 7d3237f on the same extracted core.
 
 | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -53,10 +54,15 @@ are taken at each process corner from its trim at 27 C and 1.8 V.
 | mismatch, sigma/mean of 30 samples | at most 1.5% | | 1.97% | | unmet |
 | reference loop gain | at most 0.8 | 0.280 | 0.275 | 0.292 | met |
 | reference start from zero current | at most 5 us | 0.24 us | 1.26 us | 0 us | met |
-| regulator phase margin | at least 45 deg | 74.9 deg | 77.7 deg | 73.3 deg | met |
+| regulator phase margin | at least 45 deg | 74.1 deg | 77.0 deg | 72.4 deg | met |
 | regulated rail shift, 1.62 to 1.98 V | at most 1 mV | 0.55 mV | 0.66 mV | 0.63 mV | met |
-| comparator loop phase margin | at least 45 deg | 167.6 deg | 158.6 deg | 171.9 deg | met |
+| comparator loop phase margin | at least 45 deg | 41.3 deg | 38.5 deg | 46.5 deg | unmet |
 | period jitter, an estimate from .noise | at most 150 ps (stretch) | 1082 ps | | | unmet |
+
+Both loops are measured by double injection across a resistor in the loop, the regulator's 10 kOhm gate
+resistor and the comparator's 3 kOhm segment between its feedback resistor and CIN. The comparator loop
+reaches unity gain at 31.3, 28.1 and 36.4 MHz with 27 dB at 1 kHz, and the regulator at 448, 400 and 509 kHz.
+The comparator loop's 45 degree limit is the project's own, since the specification sets none.
 
 The jitter figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in
 transient, so the comparator's input noise from `.noise` at each trip is divided by the slope of its input.

@@ -88,6 +88,8 @@ Each failure met while the design was built, with its cause and its fix. Figures
 
 **A check read a vector out of its plot.** The comparator loop bench compared the operating point's PH level after its ac runs, when the op plot's vectors are no longer current; ngspice warned, and the sign-off counted the bench as giving no value (CI run of c53b5da). The state is now kept in a variable before the ac runs.
 
+**A loop gain of the wrong sign read as a wide margin.** The comparator loop bench gave 167.6, 158.6 and 171.9 degrees of phase margin at tt, ss_cold and ff_hot (CI run of 28dcad2), because it took the double injection's current ratio as -iy / (1 - iy), where iy is the share of the shunt current that enters the break resistor toward FB; the ratio is iy / (1 - iy). It also took the break's resistance from the voltage across it at 1 kHz, which carries the current that the rest of the loop draws. The formula had never been run on a loop with a known answer. On a gain of -100 into an RC divider broken at 3 kOhm, whose return ratio is 7.14 with unity gain at 476 kHz and 48.4 degrees of margin, it read -10.9 at 1 kHz (`tests/test_loop.py` on 6061c5f). The calculation is now `thistle.loop`, tested on that loop, with the sign turned, the series voltage taken from a replica of the break resistor, and any loop gain that is not positive at low frequency refused. The comparator loop then reads 41.3, 38.5 and 46.5 degrees (`signoff sim` of 7d3237f), under the project's 45 degrees at tt and ss_cold. The regulator bench carried the same formula, but its amplifier input is a gate that takes almost none of the shunt current below unity gain, so its margins moved by under a degree (74.9, 77.7 and 73.3 degrees in the CI run of 28dcad2, 74.1, 77.0 and 72.4 now).
+
 **Sign-off over 30 minutes.** The CI run of c53b5da took 33 minutes. Its start-up bench held the ramped and the preset copies in one 22 us transient (22 to 28 minutes a corner while the other benches ran), and the jitter bench found both trips with 2 mV dc sweeps, which under the sign-off's settings need gmin stepping at every point (21 minutes). The start-up bench is now a command bench that runs the ramped copy for 22 us and the preset copy for 3 us side by side (3.4 minutes at ss_cold alone under `signoff sim`: 12.79 us and 0.003%), and the jitter bench bisects each trip to 0.06 mV (44 s at tt). The trips moved by under 0.02 mV, but the noise at the lower trip, which is read at the trip itself, went from 15.2 to 13.0 nA, so the stretch jitter figure went from 1126 to 1073 ps. The CI run of 64854fa then took 18 minutes in all. Its figures were those of c53b5da for every row but the start-up rows (12.79 us and -0.024% against 12.97 us and 0.038%, as the preset copy now runs alone) and the stretch jitter.
 
 **Comparator slowed by its own wiring.** The first drawn comparator, with one guard ring a device and metal-2 tracks along each row, put 3 to 8 fF of wire on the snap stage's outputs (a, b), the output stage (z, d1) and the inverters (zn, PHR). Those nodes run at a few microamps, so the whole oscillator at tt, code 16 fell from 7.628 MHz on the schematic to 6.973 MHz with only the comparator drawn (`signoff sim ... osc` on 1fdf6b2, hand runs). Removing the extracted capacitors of one group of nets at a time gave a period of 132.3 ns without those on z, zn, d1 and PHR and 135.4 ns without those on a and b, against 143.2 ns with all of them and 129.4 ns with none; those on x, t and nb moved nothing. The schematic had no wire load on these nodes. The drawn ramp (7.473 MHz alone) coupled PH and PHB to each other (20 fF) and into the bias nets IRP and nr (8 fF each), and the drawn transconductor (7.526 MHz alone) coupled VC to the switched well PW (2.1 fF) and loaded the NOR outputs PHN and PHBN with 8 fF each. The three blocks were redrawn with local wiring on those nets. The comparator went from 82.7 to 25.0 fF of wiring in all (a, b, z, zn, d1 and PHR each 0.6 to 1.6 fF), the ramp's PH and PHB from 51 and 38 fF to 6.3 and 5.4 fF with at most 0.13 fF to a bias net, and VC to PW in the transconductor from 2.06 to 0.12 fF. With all three drawn the oscillator ran at 7.339 MHz at tt, code 16, against 7.563 MHz on the schematic without the estimated well junction (hand runs on 5f594fb), so the integrating capacitor was cut from 37.55 to 36.76 um a side, which gave 7.632 MHz.
