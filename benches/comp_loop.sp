@@ -32,8 +32,8 @@ rhold hold xdut.vc 1k
 
 * loop probes
 * Every path around the transimpedance loop (cin, xn1, x, the feedback resistor, cin) passes the series
-* resistor xrfc between the feedback resistor's end fb and cin. iseries across it equals a series voltage
-* source in the loop; ishunt is a shunt current at cin. Both are zero at DC, so the operating point is the
+* resistor xrfc between the feedback resistor's end fb and cin. iseries across it equals a series source
+* of iseries times its resistance in the loop; ishunt is a shunt current at cin. Both are zero at DC, so the operating point is the
 * closed loop's (Middlebrook's double injection).
 iseries xdut.xcomp.fb xdut.cin dc 0 ac 0
 ishunt 0 xdut.cin dc 0 ac 0
