@@ -91,7 +91,7 @@ other benches, so its entry is not yet in `signoff/rcosc.toml`; see `signoff/pen
 | port | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| TRIM4 to TRIM0 | input | static trim code, 16 untrimmed; the frequency rises with the code |
+| TRIM4 to TRIM0 | input | static trim code, 16 untrimmed; the frequency rises with the code at 27 C, where the part is trimmed. At ff and 85 C it fails to for the lowest bits (code 1 runs slower than code 0), because the trim switches' gate rail VTG sags when hot |
 | CLK | output | 8 MHz clock, rail to rail, into the counter's clock input |
 
 ## Running it

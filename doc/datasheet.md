@@ -19,7 +19,7 @@ hold the three extractions. No figure on this page comes from the real-number mo
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground, the only substrate tie |
-| TRIM4 to TRIM0 | input | static trim code, CMOS levels on VDD; code 16 is untrimmed and the frequency rises with the code |
+| TRIM4 to TRIM0 | input | static trim code, CMOS levels on VDD; code 16 is untrimmed. The frequency rises with the code at 27 C, where the part is trimmed. At ff and 85 C it fails to for the lowest bits (code 1 runs slower than code 0), because the trim switches' gate rail VTG sags when hot |
 | CLK | output | rail-to-rail clock, 50% duty, sized for one sky130_fd_sc_hd flip-flop clock input and 20 fF of wire |
 
 ## Operating conditions
@@ -95,7 +95,8 @@ of 28dcad2). Codes 0 and 31 bound the range, and the chosen code is the one near
 ## Temperature and supply
 
 After the trim, the frequency rises with temperature at tt and ff_hot, by 2.9% and 2.2% from -40 to 55 C,
-and at ff_hot it falls by 2.6% between 55 and 85 C. At ss_cold it stays within 0.7%.
+and at ff_hot it falls by 2.6% between 55 and 85 C. That fall comes from the trim switches' gate rail VTG,
+which the drivers of the cleared bits pull down when hot. At ss_cold the frequency stays within 0.7%.
 
 ![drift](drift.png)
 

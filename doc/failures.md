@@ -88,6 +88,8 @@ Each failure met while the design was built, with its cause and its fix. Figures
 
 **A check read a vector out of its plot.** The comparator loop bench compared the operating point's PH level after its ac runs, when the op plot's vectors are no longer current; ngspice warned, and the sign-off counted the bench as giving no value (CI run of c53b5da). The state is now kept in a variable before the ac runs.
 
+**Trim switches lose their gate drive when hot.** Each trim switch's gate is driven by an inverter pair on VTG, a PTAT current into two stacked diodes. At ff and 85 C the second-stage lvt PMOS of every cleared bit leaks, and together they draw more than the rail's feed gives, so VTG sags and the set switches lose gate drive. The frequency then no longer rises with the code for the lowest bits (code 1 runs slower than code 0), and the drift's fall at ff from 55 to 85 C comes from the same sag. The trim bench checks the code's sense only in its search at 27 C, where every corner is monotonic, so it did not show this. Not fixed; the drift row stays pending.
+
 **A loop gain of the wrong sign read as a wide margin.** The comparator loop bench gave 167.6, 158.6 and 171.9 degrees of phase margin at tt, ss_cold and ff_hot (CI run of 28dcad2), because it took the double injection's current ratio as -iy / (1 - iy), where iy is the share of the shunt current that enters the break resistor toward FB; the ratio is iy / (1 - iy). It also took the break's resistance from the voltage across it at 1 kHz, which carries the current that the rest of the loop draws. The formula had never been run on a loop with a known answer. On a gain of -100 into an RC divider broken at 3 kOhm, whose return ratio is 7.14 with unity gain at 476 kHz and 48.4 degrees of margin, it read -10.9 at 1 kHz (`tests/test_loop.py` on 6061c5f). The calculation is now `thistle.loop`, tested on that loop, with the sign turned, the series voltage taken from a replica of the break resistor, and any loop gain that is not positive at low frequency refused. The comparator loop then reads 41.3, 38.5 and 46.5 degrees (`signoff sim` of 7d3237f), under the project's 45 degrees at tt and ss_cold. The regulator bench carried the same formula, but its amplifier input is a gate that takes almost none of the shunt current below unity gain, so its margins moved by under a degree (74.9, 77.7 and 73.3 degrees in the CI run of 28dcad2, 74.1, 77.0 and 72.4 now).
 
 **Sign-off over 30 minutes.** The CI run of c53b5da took 33 minutes. Its start-up bench held the ramped and the preset copies in one 22 us transient (22 to 28 minutes a corner while the other benches ran), and the jitter bench found both trips with 2 mV dc sweeps, which under the sign-off's settings need gmin stepping at every point (21 minutes). The start-up bench is now a command bench that runs the ramped copy for 22 us and the preset copy for 3 us side by side (3.4 minutes at ss_cold alone under `signoff sim`: 12.79 us and 0.003%), and the jitter bench bisects each trip to 0.06 mV (44 s at tt). The trips moved by under 0.02 mV, but the noise at the lower trip, which is read at the trip itself, went from 15.2 to 13.0 nA, so the stretch jitter figure went from 1126 to 1073 ps. The CI run of 64854fa then took 18 minutes in all. Its figures were those of c53b5da for every row but the start-up rows (12.79 us and -0.024% against 12.97 us and 0.038%, as the preset copy now runs alone) and the stretch jitter.
