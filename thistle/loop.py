@@ -1,35 +1,18 @@
-"""Loop gain and phase margin from a double injection across a loop's break resistor.
-
-    python3 -m thistle.loop comp_loop|reg   (reads $SIGNOFF_DIR)
-"""
+"""Loop gain and phase margin from a double injection across a loop's break resistor."""
 import math
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
+from thistle import measure
 from thistle.measure import MeasureError
 
 
 def read_ac(path, names):
     """Complex columns of an ngspice wrdata file of an ac plot written with wr_singlescale."""
-    path = Path(path)
-    if not path.exists():
-        raise MeasureError(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            rows.append([float(word) for word in line.split()])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
-    if len(rows) < 2 or any(len(row) != 1 + 2 * len(names) for row in rows):
-        raise MeasureError(f"{path}: expected two rows or more of {1 + 2 * len(names)} columns")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: holds a value that is not finite")
+    data = measure.read_table(path, 1 + 2 * len(names))
+    if len(data) < 2 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: fewer than two rows, or a value that is not finite")
     out = {"frequency": data[:, 0]}
     if out["frequency"][0] <= 0 or np.any(np.diff(out["frequency"]) <= 0):
         raise MeasureError(f"{path}: frequency is not positive and increasing")
@@ -89,38 +72,13 @@ def stability(frequency, loop, min_gain=1.0):
     return {"dc_gain_db": 20 * math.log10(magnitude[0]), "unity_hz": unity, "phase_margin_deg": margin}
 
 
-# each bench writes its series run (the forward and return nodes, and a replica of the break resistor fed
-# 1 A) and its shunt run; min_gain refuses an operating point on a dead rail, whose loop has no gain
-BENCHES = {"comp_loop": 3.0, "reg": 10.0}
-
-
 def bench(folder, name, min_gain):
+    """Figures of a stability bench's series run (the forward and return nodes, and a replica of the break
+    resistor fed 1 A) and shunt run, NAME_series.dat and NAME_shunt.dat."""
     series = read_ac(Path(folder) / f"{name}_series.dat", ["forward", "back", "replica"])
     shunt = read_ac(Path(folder) / f"{name}_shunt.dat", ["forward", "back"])
     replica = series["replica"][0]
     if not abs(replica.imag) < 1e-3 * abs(replica.real):
         raise MeasureError(f"the break replica reads {replica:.4g} ohm at the lowest frequency, not a resistance")
-    loop = return_ratio(series, shunt, replica.real)
-    return stability(series["frequency"], loop, min_gain)
-
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m thistle.loop {'|'.join(BENCHES)}", file=sys.stderr)
-        return 2
-    folder = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        figures = bench(folder, argv[0], BENCHES[argv[0]])
-    except MeasureError as error:
-        print(f"{argv[0]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    gain = return_ratio(series, shunt, replica.real)
+    return stability(series["frequency"], gain, min_gain)

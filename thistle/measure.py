@@ -9,8 +9,8 @@ class MeasureError(ValueError):
     """A waveform or table that cannot give the figure asked for."""
 
 
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale (time, then each vector)."""
+def read_table(path, columns):
+    """Rows of an ngspice wrdata file as an array, every row `columns` numbers wide."""
     path = Path(path)
     if not path.exists():
         raise MeasureError(f"{path} is missing")
@@ -22,9 +22,14 @@ def read_wrdata(path, names):
             rows.append([float(word) for word in line.split()])
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a row of numbers") from None
-    if not rows or any(len(row) != 1 + len(names) for row in rows):
-        raise MeasureError(f"{path}: expected {1 + len(names)} columns in every row")
-    data = np.array(rows)
+    if not rows or any(len(row) != columns for row in rows):
+        raise MeasureError(f"{path}: expected {columns} columns in every row")
+    return np.array(rows)
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale (time, then each vector)."""
+    data = read_table(path, 1 + len(names))
     out = {"time": data[:, 0]}
     for index, name in enumerate(names):
         out[name] = data[:, index + 1]

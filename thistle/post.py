@@ -1,12 +1,12 @@
 """Figures of the whole-circuit benches from the waveforms that their decks write.
 
-    python3 -m thistle.post osc|mismatch   (reads $SIGNOFF_DIR)
+    python3 -m thistle.post osc|mismatch|comp_loop|reg   (reads $SIGNOFF_DIR)
 """
 import os
 import sys
 from pathlib import Path
 
-from thistle import measure
+from thistle import loop, measure
 
 SKIP = 3
 
@@ -39,7 +39,10 @@ def mismatch(folder):
     return {"freq_mhz": measure.frequency(wave["time"], wave["clk"], level, skip) / 1e6}
 
 
-BENCHES = {"osc": osc, "mismatch": mismatch}
+# a loop without gain at low frequency sits on a dead rail, or in the comparator's wrong state
+BENCHES = {"osc": osc, "mismatch": mismatch,
+           "comp_loop": lambda folder: loop.bench(folder, "comp_loop", min_gain=3.0),
+           "reg": lambda folder: loop.bench(folder, "reg", min_gain=10.0)}
 
 
 def main(argv=None):
