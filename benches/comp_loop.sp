@@ -33,12 +33,12 @@ rhold hold xdut.vc 1k
 * loop probes
 * Every path around the transimpedance loop (cin, xn1, x, the feedback resistor, cin) passes the series
 * resistor xrfc between the feedback resistor's end fb and cin. iseries across it equals a series source
-* of iseries times its resistance in the loop; ishunt is a shunt current at cin. Both are zero at DC, so the operating point is the
-* closed loop's (Middlebrook's double injection).
+* of iseries times its resistance in the loop; ishunt is a shunt current at cin. Both are zero at DC, so
+* the operating point is the closed loop's (Middlebrook's double injection).
 iseries xdut.xcomp.fb xdut.cin dc 0 ac 0
 ishunt 0 xdut.cin dc 0 ac 0
 
-* replica of xrfc fed 1 A, for the series voltage: the kit's res_high_po has no voltage coefficient, so
+* replica of xrfc (w and l as in rcosc_comp) fed 1 A, for the series voltage: the kit's res_high_po has no voltage coefficient, so
 * at the same corner and temperature it reads the segment's own resistance
 xreplica replica 0 0 sky130_fd_pr__res_high_po w=0.35 l=2.7
 ireplica 0 replica dc 0 ac 1

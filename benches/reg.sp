@@ -37,7 +37,7 @@ rhold hold xdut.vc 1k
 iseries xdut.xreg.fb xdut.xreg.sense dc 0 ac 0
 ishunt 0 xdut.xreg.sense dc 0 ac 0
 
-* replica of xrg1 fed 1 A, which reads the gate resistor's own value at the corner and temperature
+* replica of xrg1 (w and l as in rcosc_reg) fed 1 A, which reads the gate resistor's own value at the corner and temperature
 xreplica replica 0 0 sky130_fd_pr__res_high_po w=0.35 l=9.07
 ireplica 0 replica dc 0 ac 1
 

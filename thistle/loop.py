@@ -42,7 +42,8 @@ def stability(frequency, loop, min_gain=1.0):
     """Low-frequency gain in dB, unity-gain frequency and phase margin of a loop gain.
 
     The phase is followed continuously from the lowest frequency, where a negative-feedback loop sits near
-    zero. Where the magnitude crosses one more than once, the smallest margin is returned, with its frequency."""
+    zero. Where the magnitude crosses one more than once, the smallest margin is returned, with its
+    frequency."""
     frequency = np.asarray(frequency, float)
     loop = np.asarray(loop, complex)
     if frequency.shape != loop.shape or frequency.size < 2:
@@ -56,7 +57,8 @@ def stability(frequency, loop, min_gain=1.0):
         raise MeasureError(f"loop gain {magnitude[0]:.4g} at the lowest frequency, below {min_gain:g}")
     phase = np.degrees(np.unwrap(np.angle(loop)))
     if abs(phase[0]) >= 90:
-        raise MeasureError(f"loop phase {phase[0]:.1f} deg at the lowest frequency: the feedback is not negative")
+        raise MeasureError(f"loop phase {phase[0]:.1f} deg at the lowest frequency: "
+                           "the feedback is not negative")
 
     log_magnitude = np.log(magnitude)
     log_frequency = np.log(frequency)
@@ -79,6 +81,7 @@ def bench(folder, name, min_gain):
     shunt = read_ac(Path(folder) / f"{name}_shunt.dat", ["forward", "back"])
     replica = series["replica"][0]
     if not abs(replica.imag) < 1e-3 * abs(replica.real):
-        raise MeasureError(f"the break replica reads {replica:.4g} ohm at the lowest frequency, not a resistance")
+        raise MeasureError(f"the break replica reads {replica:.4g} ohm at the lowest frequency, "
+                           "not a resistance")
     gain = return_ratio(series, shunt, replica.real)
     return stability(series["frequency"], gain, min_gain)

@@ -39,7 +39,7 @@ def mismatch(folder):
     return {"freq_mhz": measure.frequency(wave["time"], wave["clk"], level, skip) / 1e6}
 
 
-# a loop without gain at low frequency sits on a dead rail, or in the comparator's wrong state
+# least low-frequency loop gain of a live loop; below it a bias or the regulated rail is dead
 BENCHES = {"osc": osc, "mismatch": mismatch,
            "comp_loop": lambda folder: loop.bench(folder, "comp_loop", min_gain=3.0),
            "reg": lambda folder: loop.bench(folder, "reg", min_gain=10.0)}
